@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and reviewed a second time by reading the plan and the specification. Each finding below is a case that fails, with the fix taken and the test or run that covers it. Where the part that covers a finding is not built yet, the finding names that part, and ``signoff/pending`` holds a row for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - UNSTAK_NAND8_CA_X1 gated by CLK alone is correct only inside an evaluation window that moves by half a decade from tt to ss (0.5 to 1.7 ns at tt, 1.8 to 5 ns at ss with ideal 2 fF capacitors). No CLK high time serves both signoff corners, so ``logic`` fails at one of them.
+     - high
+     - A fixed-width evaluate pulse made inside the cell from CLK, proven at tt and ss by a pre-layout window probe. A replica-branch timer, and then plain CLK gating with pending ``logic`` rows, are the fallbacks.
+     - The window probe of the charge-accumulation circuit design (not written yet), then ``logic`` at both corners once the cell is drawn.
+   * - R2
+     - The f_min rows of a CLK-gated accumulation cell cannot pass: at tens of kHz CLK stays high for microseconds, and the seven-input V(CL) creeps 250 mV or more above the eight-input level, so Y falls with one input low.
+     - high
+     - The evaluate pulse isolates the branches, so that only leakage acts after it, as the paper's Equation 38 assumes. The f_min benches run CLK at 50% duty and state their maximum step. A miss below f_min stands in pending with the measured V(CL).
+     - The ``fmin_*`` spec rows and an own test of the bench's f_min against a hand value of Equation 38 (both not written yet).
+   * - R3
+     - At the paper's optimum CL = 7.5 C, V(CL) is 0.29 V with eight inputs and 0.26 V with seven, below any inverter threshold in the row. At a usable ratio the half-step (about 17 mV) is comparable to the switching-point sigma of a minimum inverter (18 mV).
+     - high
+     - Size from the mismatch budget: first inverter and followers for 2 sigma at tt, then C, then the comb. Publish a yield-against-area sweep and state the result in the datasheet.
+     - The pre-layout sizing sweep and the hand spread budget compared with Monte Carlo at one point (not written yet).
+   * - R4
+     - The first form of the PMOS-stack variant needs a threshold near 0.13 V at ss, and the most skewed inverter tried switches at 0.275 V, so one active input reads as none.
+     - high
+     - Draw the PMOS dual of the NAND8 accumulation, which detects all eight inputs low against seven.
+     - A pre-layout probe at ss and ``logic`` for UNSTAK_NOR8_CA_X1 (not drawn yet).
+   * - R5
+     - The footless domino sees XOR outputs that stay high through precharge. With two inputs high the dynamic node sits at 0.2 V, Y is at the wrong rail and 0.1 to 0.2 mA flows.
+     - high
+     - ``legal = "CLK | !(A|B|C|D|E|F|G|H)"``, legal states only in characterisation, inputs gated with CLK by sg13g2_and2_1 in the block, and one bench that keeps the illegal case as a stated result.
+     - ``logic`` with the legal expression, the block's timing run and that bench (UNSTAK_OR8_DFL_X1 not drawn yet).
+   * - R6
+     - With ``setup_falling`` and ``hold_rising`` only, an input that falls 0.5 ns into evaluation meets its check with 5 ns of slack while the charge it already moved gives a false match.
+     - medium
+     - ``setup_rising`` with rise and fall constraints on the DFT and accumulation cells, ``hold_falling`` on DFT, ``hold_rising`` to the end of the pulse on the accumulation cells, and the monotonic A to Y arc with ``setup_falling`` only on DFL.
+     - A characteriser test with an input falling 0.1 ns after CLK rises, and ``arcs`` (characteriser not written yet).
+   * - R7
+     - At the skewed corners the accumulation window differs by more than a decade (0.43 to 0.87 ns at fs, 24.6 to 94.8 ns at sf), so one CLK high time gives zero yield at one of them before mismatch.
+     - medium
+     - Every Monte Carlo corner runs at the block's clock, the report prints each corner's nominal window, and corners where the nominal cell fails are listed as misses.
+     - ``make mc-full`` and its report (not written yet).
+   * - R8
+     - Recounted from run counts and measured costs, CI took about 99 minutes on 8 cores against a budget of 60.
+     - high
+     - The budget is run counts times measured cost. Clocked-cell yields leave ``signoff`` and come from the Monte Carlo report. Setup and hold are scalars. Monte Carlo runs one session per corner and cell in parallel.
+     - ``reports/ci_times.md``, measured in every issue, and the CI run itself.
+   * - R9
+     - The NAND8 stack sizing rule named no load: a single-finger 0.74 um stack beats the kit's NAND4 into OR2 path at 1 fF but takes 4.8 ns against 0.89 ns at 300 fF.
+     - medium
+     - Size at the 23.4 fF index point with at most two fingers per series device, cap the load with ``max_capacitance`` and state the area against the kit path.
+     - ``make sizing`` (``char/sizing.tcl``), which simulates the schematic and the kit path in one deck, and later the side-by-side OpenSTA run of the block. ``max_capacitance`` comes with the Liberty.
+   * - R10
+     - The kit's cells differ in their pSD side overhang (0.07 um in sg13g2_inv_1, 0.08 um in sg13g2_xnor2_1), so a template that requires every number to agree stops ``make template``.
+     - medium
+     - Agreement is required only on the numbers that a row shares. Side overhangs take the largest value and record the cell that set it.
+     - ``tests/template.test``: the kit cells pass, a copy that disagrees on a shared number fails, and the overhang names its cell in either order of the cells.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each was run in the shortest probe that shows it, where a circuit is involved, and the results are in ``reports/review_probes.md``. None of the parts involved is built yet, so each fix is written here as a rule for that part, and each case has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In the accumulation branch, the node between the follower and the evaluate switch keeps its charge when a high input falls during reset. In the next evaluation with the other seven inputs high, that charge lifts V(CL) by 7.7 mV at tt, which is 59% of the half-step (probe ``benches/probes/ca_branch_history.sp``).
+     - high
+     - Place the evaluate switch between the input and the follower's drain, with the follower's gate on the input. In the same probe the two input histories then agree within 0.001 mV and the step grows from 26.3 to 32.6 mV. Every window and sizing bench of the accumulation cells applies both input histories.
+     - The window probe of the charge-accumulation circuit design, at tt and ss, with both histories (not written yet).
+   * - S2
+     - A domino input launched from a rising-edge flip-flop can fall after CLK rises. The old 1 has already discharged the dynamic node, so Y stays 1 (probe ``benches/probes/domino_late_fall.sp``: Y holds 1.2 V with A falling 0.1 or 0.2 ns after the edge). The planned checks miss it. ``setup_rising`` of DFT is checked against the next rising edge and ``hold_falling`` against the previous falling edge, and DFL has constraints for rising inputs only.
+     - high
+     - DFL gets a ``setup_rising`` constraint for falling inputs. The block's timing script fails on any path from a rising-edge register to a domino input, and the datasheets state that rule.
+     - The characteriser's late-fall test and the block's timing script (neither written yet).
+   * - S3
+     - The evaluate pulse is CLK AND NOT(delayed CLK). With CLK low for only 1.5 ns at ss, the delayed clock has not fallen when CLK rises, so the pulse starts 0.50 ns late and is 1.55 ns wide instead of 2.09 ns. That is below the 1.8 ns lower end of the ss window (probe ``benches/probes/evaluate_pulse_short_low.sp``). Nothing in the timing model limits the low time.
+     - high
+     - Characterise ``min_pulse_width_low`` and ``min_pulse_width_high`` for every clocked cell (accumulation pulse and domino precharge), write them to Liberty and Verilog, and make the block's timing run fail on a violation.
+     - ``arcs`` on the pulse-width constraints and the block's timing run (neither built yet).
+   * - S4
+     - After the evaluate pulse the accumulation cells ignore their inputs until CLK falls, but the Liberty function ``!(CLK&A&...&H)`` and the Verilog written from it follow them. An input that rises after the pulse, as ``hold_rising`` allows, gives a passing gate-level simulation while the silicon keeps the old result. This is a modelling case and was not simulated.
+     - high
+     - One contract for both models. Either inputs are held stable for all of CLK high, which the timing constraints and the Verilog check, or both models sample the inputs at rising CLK and reset Y while CLK is low. The choice is made with the accumulation cell's Liberty.
+     - ``logic`` and ``arcs`` of UNSTAK_NAND8_CA_X1 and the Verilog writer (not built yet).
+   * - S5
+     - The ranking scores each topology only at corners where its nominal cell works. A topology that fails outright at ss can then outrank one that works at both corners with a lower ss yield, and a topology that works nowhere has no score. This concerns the ranking rule and was not simulated.
+     - medium
+     - Rank every topology over the same corners: first by the number of corners where the nominal cell works, then by the worst yield, then by the margin in sigmas.
+     - The Monte Carlo report and its tests (not written yet).
