@@ -56,7 +56,7 @@ $(BUILD)/lef/%.lef: $(BUILD)/mag/%.mag layout/lef.tcl
 
 # EXTRACTION AND SIGN-OFF
 extract: layout schematics
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 
 signoff: views
 	signoff run $(CONFIG)
@@ -64,4 +64,4 @@ signoff: views
 # OWN TESTS
 test: views
 	tclsh tests/all.tcl
-	$(MAKE) signoff
+	signoff run $(CONFIG)
