@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and reviewed a second time by reading the plan and the specification. Each finding below is a case that fails, with the fix taken and the test or run that covers it. Where the part that covers a finding is not built yet, the finding names that part, and ``signoff/pending`` holds a row for it.
+The plan was reviewed in three independent passes before any design work (Unstak design review, section Findings). A second reading of the plan and the specification later found five more cases. Each finding below is a case that fails, with the fix taken and the test or run that covers it. Where the part that covers a finding is not built yet, the finding names that part, and ``signoff/pending`` holds a row for it.
 
 First review
 ------------

@@ -71,24 +71,23 @@ proc unstak::plan_between {gates nets} {
     return [dict create regions $regions gates $gates segments $segments]
 }
 
-proc unstak::plan_regions {plan net} {
+# X positions of the regions of one net, or of the gates of one input.
+proc unstak::plan_find {plan kind name} {
     set found {}
-    foreach region [dict get $plan regions] {
-        lassign $region name x
-        if {$name eq $net} {lappend found $x}
+    foreach item [dict get $plan $kind] {
+        lassign $item item_name x
+        if {$item_name eq $name} {lappend found $x}
     }
-    if {$found eq ""} {error "no region of net $net"}
+    if {$found eq ""} {error "no $kind named $name"}
     return $found
 }
 
+proc unstak::plan_regions {plan net} {
+    return [plan_find $plan regions $net]
+}
+
 proc unstak::plan_gates {plan input} {
-    set found {}
-    foreach gate [dict get $plan gates] {
-        lassign $gate name x
-        if {$name eq $input} {lappend found $x}
-    }
-    if {$found eq ""} {error "no gate of input $input"}
-    return $found
+    return [plan_find $plan gates $input]
 }
 
 proc unstak::draw_diffusion {type y_bottom y_top plan} {

@@ -67,6 +67,10 @@ proc runner::run {} {
             puts "listed miss: $name ([dict get $misses $name])"
         } elseif {$outcome eq "failed"} {
             incr failed
+        } else {
+            # A test that did not run is a failure, never a pass.
+            puts "did not run: $name"
+            incr failed
         }
     }
     dict for {name reason} $misses {

@@ -42,3 +42,5 @@ The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`) and `PYTHON
 | `tests/` | own tests (`tclsh tests/all.tcl`), their inputs and planted faults |
 
 Built files go to `build/`, which is not committed. The committed `tech/template.tcl` and `lef/*.lef` are compared with freshly built copies by the sign-off. After a deliberate change, copy `build/tech/template.tcl` or `build/lef/CELL.lef` over the committed file.
+
+Every tool that the specification names is installed on the build machine, so no substitute is used.

@@ -1,0 +1,43 @@
+# CI times
+
+The machine has 8 cores. All runs below were made on 2026-12-20 from fresh clones of commit 606a063, with an empty HOME.
+
+## Whole CI run
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` (which runs `make -j8 test`) | 8 | 2 min 45 s |
+| `taskset -c 0,1 .ci/run` (`make -j2 test`) | 2 | 3 min 55 s |
+
+Both runs ended with `39 passed, 0 failed` and `SIGNOFF OPEN`.
+
+## Stages
+
+Each stage was run alone with `make TARGET` (one job) from an empty `build/`, in the 8-core clone, in data-flow order.
+
+| Stage | Command | Wall time |
+|---|---|---|
+| template | `make template` | 0.4 s |
+| schematics | `make schematics` | 0.2 s |
+| layout | `make layout` | 0.7 s |
+| LEF | `make lef` | 0.5 s |
+| extraction | `make extract` | 2.8 s |
+| pre-layout sizing bench | `make sizing` | 152 s |
+| own tests | `tclsh tests/all.tcl` | 12 s |
+| sign-off | `signoff run signoff/unstak.toml` | 16 s |
+
+The sizing bench is one ngspice session of 48 transients (three slews, eight inputs, each also at half the time step), so it runs on one core whatever the core count, and it sets the length of the 8-core run.
+
+## Sign-off scaled to eleven cells
+
+The sign-off printed these times per check for the one drawn cell, on 8 cores and on 2:
+
+| Check | 8 cores | 2 cores |
+|---|---|---|
+| drc | 13 s | 27 s |
+| abutment | 14 s | 40 s |
+| lvs | 2 s | 2 s |
+| pex | 2 s | 2 s |
+| lef, original | 1 s each | 1 s each |
+
+The scaling below is an estimate, not a run. We take drc, lvs, pex, lef and original to grow with the number of cells (19 s of core time per cell, 3.5 minutes for eleven), and abutment to grow with the number of side-by-side junctions. There were 15 junctions for one cell, and the check stops at 500, so abutment is taken as at most 33 times 14 s, about 8 minutes if it were serial. Together that is under 12 minutes of sign-off for eleven drawn cells before logic, arcs and the spec benches, which get their own measurements when they exist.
