@@ -271,6 +271,15 @@ proc sizing::step_change {results labels suffix} {
     list $worstLabel $worstName $worstChange
 }
 
+# Fails when halving the time step moved a delay by more than the tolerance.
+proc sizing::step_settled {stepCheck tolerance} {
+    lassign $stepCheck label name change
+    if {$change > $tolerance} {
+        error "halving the time step moves $name in case $label by\
+            [format %.3f [expr {$change * 1e12}]] ps"
+    }
+}
+
 # REPORT
 
 proc sizing::picoseconds {seconds} {
@@ -422,11 +431,7 @@ proc sizing::main {arguments} {
     require $results [case_labels $slews /half] [bench_names]
 
     set stepCheck [step_change $results [case_labels $slews] /half]
-    lassign $stepCheck stepLabel stepName stepChange
-    if {$stepChange > $stepTolerance} {
-        error "halving the time step moves $stepName in case $stepLabel by\
-            [format %.3f [expr {$stepChange * 1e12}]] ps"
-    }
+    step_settled $stepCheck $stepTolerance
 
     set command [join [list tclsh char/sizing.tcl {*}$arguments]]
     set date [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]

@@ -129,6 +129,25 @@ test sizing-5.1 {largest change between the two steps is found} -body {
     list $label $name [format %.2f [expr {$change * 1e12}]]
 } -result {0.0966/b rise_unstak 0.03}
 
+test sizing-5.2 {largest change is found when it comes first} -body {
+    set results {
+        0.0966/a {fall_unstak 2.9760e-10 rise_unstak 2.9940e-10}
+        0.0966/b {fall_unstak 2.5000e-10 rise_unstak 2.6000e-10}
+        0.0966/a/half {fall_unstak 2.9763e-10 rise_unstak 2.9940e-10}
+        0.0966/b/half {fall_unstak 2.5000e-10 rise_unstak 2.6001e-10}
+    }
+    lassign [sizing::step_change $results {0.0966/a 0.0966/b} /half] label name change
+    list $label $name [format %.2f [expr {$change * 1e12}]]
+} -result {0.0966/a fall_unstak 0.03}
+
+test sizing-5.3 {a step change at the tolerance passes} -body {
+    sizing::step_settled {0.0966/a fall_unstak 0.2e-12} 0.2e-12
+} -result {}
+
+test sizing-5.4 {a step change just past the tolerance fails} -body {
+    sizing::step_settled {0.0966/a fall_unstak 0.201e-12} 0.2e-12
+} -returnCodes error -match glob -result {halving the time step moves fall_unstak*0.201 ps}
+
 # MEASUREMENT
 
 # The pulse uses the bench slew code with a 1 ps slew, so the 50% delay of
