@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -105,121 +106,27 @@ proc sizing::bench_cases {slews vdd load step {suffix ""}} {
 
 # NGSPICE SESSION
 
-# Each case is a label and a dict of deck parameters. Every case reloads the
-# deck with its parameters, runs the deck's own analysis and measures.
 proc sizing::session_script {deck cases commands} {
-    set lines [list {set num_threads=1} "source $deck"]
-    foreach {label parameters} $cases {
-        dict for {name value} $parameters {
-            lappend lines "alterparam $name=$value"
-        }
-        lappend lines reset run "echo sizing case $label" {*}$commands
-    }
-    lappend lines {echo sizing end} quit
-    return [join $lines \n]\n
+    ngspice::case_script sizing $deck $cases $commands
 }
 
-proc sizing::pdk_root {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    return $::env(PDK_ROOT)
-}
-
-# Run one ngspice session in a fresh run folder and return its log. The kit
-# .spiceinit is copied into the folder because ngspice reads it from the
-# working directory, and it needs PDK to name the kit.
 proc sizing::run_ngspice {folder deck cases commands} {
     if {![file isfile $deck]} {
         error "deck not found: $deck"
     }
-    set spiceinit [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        error "kit .spiceinit not found: $spiceinit"
-    }
-
-    file delete -force $folder
-    file mkdir $folder
-    file copy $spiceinit $folder
-    set script [file join $folder session.cmd]
-    set log [file join $folder ngspice.log]
-    set stream [open $script w]
-    puts -nonewline $stream [session_script [file normalize $deck] $cases $commands]
-    close $stream
-
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -p < $script >& $log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed: $message (log in $log)"
-    }
-
-    set stream [open $log]
-    set text [read $stream]
-    close $stream
-    return $text
+    ngspice::run $folder [session_script [file normalize $deck] $cases $commands]
 }
 
 # LOG PARSING
 
-# Return a dict from case label to a dict from measurement name to delay in
-# seconds. Any measurement that failed or cannot be read, and a log that
-# stops before the end marker, is an error.
 proc sizing::parse_log {text} {
-    set results {}
-    set label {}
-    set finished 0
-    set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[regexp {^sizing case (\S+)$} $line -> label]} {
-            if {[dict exists $results $label]} {
-                error "case $label appears twice in the log"
-            }
-            dict set results $label {}
-            continue
-        }
-        if {$line eq "sizing end"} {
-            set finished 1
-            continue
-        }
-        if {[regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!$} $line -> name]} {
-            error "measurement $name failed in case $label"
-        }
-        if {[string match "*Simulation interrupted*" $line]} {
-            error "ngspice interrupted the simulation in case $label"
-        }
-        if {![regexp {^(\w+)\s*=(.*)$} $line -> name rest]} {
-            continue
-        }
-        if {![regexp "^\\s*($number)\\s+targ=\\s*$number\\s+trig=\\s*$number\$" $rest -> value]} {
-            error "cannot parse measurement line: $line"
-        }
-        if {$label eq ""} {
-            error "measurement $name comes before any case"
-        }
-        if {[dict exists $results $label $name]} {
-            error "measurement $name appears twice in case $label"
-        }
-        dict set results $label $name $value
-    }
-    if {!$finished} {
-        error "ngspice log ends before the end of the session"
-    }
-    return $results
+    ngspice::parse_log sizing $text
 }
 
 proc sizing::require {results labels names} {
+    ngspice::require $results $labels $names
     foreach label $labels {
-        if {![dict exists $results $label]} {
-            error "case $label is missing from the log"
-        }
         foreach name $names {
-            if {![dict exists $results $label $name]} {
-                error "measurement $name is missing in case $label"
-            }
             set value [dict get $results $label $name]
             if {$value <= 0} {
                 error "measurement $name is not a positive delay in case $label: $value"
@@ -398,10 +305,7 @@ proc sizing::relative {path} {
 }
 
 proc sizing::ngspice_version {log} {
-    if {[regexp {ngspice-(\S+) done} $log -> version]} {
-        return "ngspice-$version"
-    }
-    return ngspice
+    ngspice::version $log
 }
 
 # MAIN
