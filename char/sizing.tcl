@@ -211,7 +211,7 @@ proc sizing::device_summary {path} {
     return $lines
 }
 
-proc sizing::report_text {results stepCheck command date version} {
+proc sizing::report_text {results stepCheck command version} {
     variable cell
     variable pins
     variable slews
@@ -294,7 +294,9 @@ proc sizing::report_text {results stepCheck command date version} {
     lappend out ""
     lappend out "## Run"
     lappend out ""
-    lappend out "Every figure above comes from one run of `$command` on $date with $version.\
+    # No date, so that a rerun with the same figures leaves the committed
+    # report as it was.
+    lappend out "Every figure above comes from `$command` (`make sizing`) with $version.\
         The session script and log of that run are kept in [relative $run]."
     return [join $out \n]\n
 }
@@ -338,9 +340,8 @@ proc sizing::main {arguments} {
     step_settled $stepCheck $stepTolerance
 
     set command [join [list tclsh char/sizing.tcl {*}$arguments]]
-    set date [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
     set stream [open $report w]
-    puts -nonewline $stream [report_text $results $stepCheck $command $date [ngspice_version $log]]
+    puts -nonewline $stream [report_text $results $stepCheck $command [ngspice_version $log]]
     close $stream
 
     lassign [worst $results $judgedSlew unstak fall] - unstakWorst

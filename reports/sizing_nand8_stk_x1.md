@@ -72,4 +72,4 @@ Verdict: **PASS**.
 
 ## Run
 
-Every figure above comes from one run of `tclsh char/sizing.tcl` on 2026-12-20 00:56 UTC with ngspice-45. The session script and log of that run are kept in build/sizing/nand8_stk_x1.
+Every figure above comes from `tclsh char/sizing.tcl` (`make sizing`) with ngspice-45. The session script and log of that run are kept in build/sizing/nand8_stk_x1.
