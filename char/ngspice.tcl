@@ -2,6 +2,64 @@ package require Tcl 8.6
 
 namespace eval ngspice {
     variable number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+}
+
+# FILES
+
+proc ngspice::read_file {path what} {
+    if {![file isfile $path]} {
+        error "$what not found: $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc ngspice::write_file {path text} {
+    file mkdir [file dirname $path]
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# NETLISTS
+
+# A number with an optional ngspice scale and an optional F for farad, as in
+# 2u, 0.26u, 1.5f or 2e-6. ngspice reads a bare F as femto, and so does this.
+proc ngspice::value {text} {
+    variable scales
+    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?(f)?$}
+    if {![regexp -nocase $pattern $text -> mantissa scale unit]} {
+        error "not a number: $text"
+    }
+    set value [expr {double($mantissa)}]
+    if {$scale ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $scale]]}]
+    }
+    return $value
+}
+
+# Netlist lines with continuations joined and comments dropped.
+proc ngspice::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {\s+[$;].*$} $line {} line
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "netlist starts with a continuation line: $line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
 }
 
 proc ngspice::pdk_root {} {
@@ -30,6 +88,7 @@ proc ngspice::run {folder script {files {}}} {
         error "ngspice is not installed"
     }
 
+    set folder [file normalize $folder]
     file delete -force $folder
     file mkdir $folder
     file copy $spiceinit $folder
@@ -83,8 +142,9 @@ proc ngspice::case_script {tag deck cases commands} {
 # Return a dict from case label to a dict from measurement name to value.
 # Cases start at "TAG case LABEL" and the session ends at "TAG end". A
 # measurement that failed, an interrupted run, an unreadable line of the form
-# "name = ..." and a log that stops before the end marker are errors.
-proc ngspice::parse_log {tag text} {
+# "name = ..." and a log that stops before the end marker are errors. A
+# measurement named in mayFail that failed is left out of its case instead.
+proc ngspice::parse_log {tag text {mayFail {}}} {
     variable number
     set results {}
     set label {}
@@ -105,6 +165,9 @@ proc ngspice::parse_log {tag text} {
         }
         if {[regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!$} $line -> name]
             || [regexp {^Error: measure\s+(\S+)\s} $line -> name]} {
+            if {$name in $mayFail} {
+                continue
+            }
             error "measurement $name failed in case $label"
         }
         if {[string match "*Simulation interrupted*" $line]} {
