@@ -23,6 +23,13 @@ namespace eval unstak {
         metal1_area        0.090 \
         via1_size          0.190 \
         metal1_via1_enc    0.050 \
+        metal1_via1_side_enc 0.010 \
+        via1_space         0.220 \
+        metal2_width       0.200 \
+        metal2_space       0.210 \
+        metal2_area        0.144 \
+        metal2_via1_enc    0.050 \
+        metal2_via1_side_enc 0.005 \
         nwell_pdiff_enc    0.310 \
         nwell_ndiff_space  0.310 \
         nfet_ptap_space    0.330 \

@@ -2,7 +2,7 @@
 # with CELL set to the cell name; writes build/mag/CELL.mag.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {base frame devices wiring} {
+foreach part {base frame devices wiring capacitor} {
     source [file join $root layout $part.tcl]
 }
 

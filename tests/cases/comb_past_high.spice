@@ -1,0 +1,7 @@
+* UNSTAK_COMB_PROBE, 1.201 times the hand value
+.subckt UNSTAK_COMB_PROBE BRANCH CL
+Cw0 BRANCH CL 1.30215f
+Cw1 BRANCH untied_substrate 9.5723e-16
+Cw2 CL untied_substrate 9.5723e-16
+Rfloat0 untied_substrate 0 1e15
+.ends UNSTAK_COMB_PROBE
