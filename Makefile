@@ -1,22 +1,23 @@
 SHELL := /bin/bash
 BUILD := build
 CELLS := $(notdir $(wildcard cells/UNSTAK_*))
+DRAWN := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).tcl),$(cell)))
 CONFIG := signoff/unstak.toml
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 LAYOUT_PROCS := $(wildcard layout/*.tcl)
-MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
-LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
+MAGS := $(DRAWN:%=$(BUILD)/mag/%.mag)
+LEFS := $(DRAWN:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all views check-env template schematics layout extract lef signoff test
+.PHONY: all views check-env template schematics layout extract lef signoff test comb comb-check ca-fmin ca-window ca-budget
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views signoff
 
-views: template schematics layout lef extract sizing
+views: template schematics layout lef extract sizing comb ca-fmin ca-window ca-budget
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must point at a folder holding ihp-sg13g2" >&2; exit 1; }
@@ -56,10 +57,60 @@ $(BUILD)/lef/%.lef: $(BUILD)/mag/%.mag layout/lef.tcl
 
 # EXTRACTION AND SIGN-OFF
 extract: layout schematics
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(DRAWN)
 
 signoff: views
 	signoff run $(CONFIG)
+
+# COMB PROBE
+# A capacitor probe, not a row cell: its script draws it without the row
+# template, and it is extracted under its own configuration.
+COMB := UNSTAK_COMB_PROBE
+
+comb: $(BUILD)/extracted/$(COMB).spice
+
+$(BUILD)/extracted/$(COMB).spice: $(BUILD)/mag/$(COMB).mag benches/comb/$(COMB).spice signoff/comb_probe.toml
+	signoff extract signoff/comb_probe.toml $(COMB)
+
+# The comparison with the hand calculation is judged in tests/comb.test.
+comb-check: comb
+	tclsh char/comb.tcl
+
+$(BUILD)/mag/$(COMB).mag: benches/comb/$(COMB).tcl $(LAYOUT_PROCS) | check-env
+	@mkdir -p $(@D)
+	$(MAGIC) benches/comb/$(COMB).tcl > $(BUILD)/mag/$(COMB).log 2>&1 || { tail -n 20 $(BUILD)/mag/$(COMB).log; exit 1; }
+	@test -s $@
+
+# CHARGE-ACCUMULATION DESIGN BENCHES
+# Each corner of the window bench is one ngspice session, so make -j runs
+# them side by side. The benches write their reports and leave the verdicts
+# to tests/ca_design.test.
+CA := UNSTAK_NAND8_CA_X1
+CA_NETLIST := $(BUILD)/sch/$(CA).spice
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+NGSPICE_LAYER := char/ngspice.tcl char/corners.tcl
+
+ca-fmin: $(BUILD)/ca_fmin/fmin.txt
+
+$(BUILD)/ca_fmin/fmin.txt: char/ca_fmin.tcl benches/ca_fmin.sp $(NGSPICE_LAYER) $(CA_NETLIST)
+	tclsh char/ca_fmin.tcl
+
+ca-window: $(CORNERS:%=$(BUILD)/ca_window/%/result.tcl)
+	tclsh char/ca_window.tcl report
+
+$(BUILD)/ca_window/%/result.tcl: char/ca_window.tcl benches/ca_window.sp $(NGSPICE_LAYER) $(CA_NETLIST) $(BUILD)/ca_fmin/fmin.txt
+	tclsh char/ca_window.tcl run $*
+
+# MISMATCH BUDGET
+# The pulse width comes from the window results and the comb density from
+# the probe's extraction. tests/ca_design.test judges the result file.
+
+ca-budget: $(BUILD)/ca_budget/result.tcl
+
+$(BUILD)/ca_budget/result.tcl: char/ca_budget.tcl char/ca_window.tcl char/comb.tcl benches/ca_levels.sp \
+  benches/ca_mc.sp $(NGSPICE_LAYER) tech/template.tcl $(CA_NETLIST) \
+  $(CORNERS:%=$(BUILD)/ca_window/%/result.tcl) $(BUILD)/extracted/$(COMB).spice
+	tclsh char/ca_budget.tcl
 
 # OWN TESTS
 test: views

@@ -19,17 +19,17 @@ First review
      - UNSTAK_NAND8_CA_X1 gated by CLK alone is correct only inside an evaluation window that moves by half a decade from tt to ss (0.5 to 1.7 ns at tt, 1.8 to 5 ns at ss with ideal 2 fF capacitors). No CLK high time serves both signoff corners, so ``logic`` fails at one of them.
      - high
      - A fixed-width evaluate pulse made inside the cell from CLK, proven at tt and ss by a pre-layout window probe. A replica-branch timer, and then plain CLK gating with pending ``logic`` rows, are the fallbacks.
-     - The window probe of the charge-accumulation circuit design (not written yet), then ``logic`` at both corners once the cell is drawn.
+     - The window bench ``make ca-window`` on the schematic: windows 1.408 to 6.926 ns at tt and 2.116 to 6.652 ns at ss, pulse 2.295 and 3.858 ns, at least 1.63 times of margin at every edge. ``logic`` at both corners follows once the cell is drawn.
    * - R2
      - The f_min rows of a CLK-gated accumulation cell cannot pass: at tens of kHz CLK stays high for microseconds, and the seven-input V(CL) creeps 250 mV or more above the eight-input level, so Y falls with one input low.
      - high
      - The evaluate pulse isolates the branches, so that only leakage acts after it, as the paper's Equation 38 assumes. The f_min benches run CLK at 50% duty and state their maximum step. A miss below f_min stands in pending with the measured V(CL).
-     - The ``fmin_*`` spec rows and an own test of the bench's f_min against a hand value of Equation 38 (both not written yet).
+     - ``make ca-fmin`` (Equation 38 on the schematic: 19.1 kHz at tt, 187 kHz at ss) with the own test ca-fmin-1.1 against a hand value, and the window bench, which holds CLK high for half a period at f_min at both corners. The ``fmin_*`` spec rows wait for the drawn cell.
    * - R3
      - At the paper's optimum CL = 7.5 C, V(CL) is 0.29 V with eight inputs and 0.26 V with seven, below any inverter threshold in the row. At a usable ratio the half-step (about 17 mV) is comparable to the switching-point sigma of a minimum inverter (18 mV).
      - high
      - Size from the mismatch budget: first inverter and followers for 2 sigma at tt, then C, then the comb. Publish a yield-against-area sweep and state the result in the datasheet.
-     - The pre-layout sizing sweep and the hand spread budget compared with Monte Carlo at one point (not written yet).
+     - ``make ca-budget``: the hand spread budget against a Monte Carlo of the schematic, and the pre-layout sweep of yield against area (UNSTAK_NAND8_CA_X1 circuit design, section Sizing from the mismatch budget).
    * - R4
      - The first form of the PMOS-stack variant needs a threshold near 0.13 V at ss, and the most skewed inverter tried switches at 0.275 V, so one active input reads as none.
      - high
@@ -84,7 +84,7 @@ These cases were found by reading the plan. Each was run in the shortest probe t
      - In the accumulation branch, the node between the follower and the evaluate switch keeps its charge when a high input falls during reset. In the next evaluation with the other seven inputs high, that charge lifts V(CL) by 7.7 mV at tt, which is 59% of the half-step (probe ``benches/probes/ca_branch_history.sp``).
      - high
      - Place the evaluate switch between the input and the follower's drain, with the follower's gate on the input. In the same probe the two input histories then agree within 0.001 mV and the step grows from 26.3 to 32.6 mV. Every window and sizing bench of the accumulation cells applies both input histories.
-     - The window probe of the charge-accumulation circuit design, at tt and ss, with both histories (not written yet).
+     - The window bench on the schematic applies both histories to every input at tt and ss and passes. The same bench on the extracted cell comes with the layout.
    * - S2
      - A domino input launched from a rising-edge flip-flop can fall after CLK rises. The old 1 has already discharged the dynamic node, so Y stays 1 (probe ``benches/probes/domino_late_fall.sp``: Y holds 1.2 V with A falling 0.1 or 0.2 ns after the edge). The planned checks miss it. ``setup_rising`` of DFT is checked against the next rising edge and ``hold_falling`` against the previous falling edge, and DFL has constraints for rising inputs only.
      - high
@@ -105,3 +105,33 @@ These cases were found by reading the plan. Each was run in the shortest probe t
      - medium
      - Rank every topology over the same corners: first by the number of corners where the nominal cell works, then by the worst yield, then by the margin in sigmas.
      - The Monte Carlo report and its tests (not written yet).
+
+Circuit design of the accumulation cell
+---------------------------------------
+
+The window, pulse and sizing work on UNSTAK_NAND8_CA_X1 found three more cases. Each changed the circuit or the benches, as recorded in the UNSTAK_NAND8_CA_X1 circuit design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After the evaluate pulse CL floats, and the first inverter's gate-to-drain charge pulls it back under the switching point as SENSE falls, so the decision reverts. In ``benches/probes/ca_no_keeper.sp`` (tt, all inputs high) the core without a keeper keeps Y at 1.2 V while V(CL) falls from 0.449 V to 0.344 V.
+     - high
+     - A keeper on SENSE, in series with a device on CLK, latches the decision for the rest of CLK high.
+     - The window bench, which holds CLK high for half a period at f_min at both corners and requires Y to keep reading correctly.
+   * - C2
+     - Magic extracts 11.38 fF from the probe comb, 2.89 times the parallel-plate hand value and 1.89 times a field solution of the same cross-section (6.03 fF). With every comb at 0.53 times its value, all inputs high never read 0 at either corner, so a comb sized on Magic's value may not work in silicon.
+     - high
+     - None in the circuit issue. The comb is sized on Magic's extraction, because sign-off and characterisation simulate it, and the risk stands in ``signoff/pending``.
+     - Own test ca-design-2.2 (a listed miss), ``char/comb_field.py --check`` and ``tclsh char/ca_window.tcl scaled 0.53``.
+   * - C3
+     - The plan's budget takes the followers as the devices that set the plates. In each branch the evaluate switch and the follower have their gates high during the pulse and pass the input level in series, so the narrower of the two takes most of the threshold sensitivity: with 0.3 um switches and 2 um followers, 0.0683 against 0.0046 V of V8 per volt of threshold (the budget's gate-step run on that first sizing), and a budget on the followers alone gave half the Monte Carlo sigma of V(CL). The cell also decides in closed loop, so an open-loop budget centred on the DC switching point predicted a miss rate of 1 for a cell that missed in 2 of 100 samples of the same run.
+     - high
+     - The budget shares each branch's threshold sensitivity between switch and follower in proportion to L over W, and sets its margins against closed-loop switching points found by bisection on the comb value in the whole cell.
+     - ``make ca-budget``: the hand and Monte Carlo sigmas, compared at the drawn point (own test ca-design-3.1).

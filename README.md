@@ -21,6 +21,7 @@ The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`) and `PYTHON
 | Magic | layout from the cell scripts, and LEF |
 | xschem | schematics, netlisted for LVS and for simulation |
 | ngspice 45 | benches with the kit's models |
+| Python with NumPy (`PYTHON_EXE`) | the field solution of the comb capacitor's cross-section |
 | KLayout (Python module) | measurement of the row template on the kit's GDS |
 | tclsh with tcllib's tcltest | the project's own tests |
 
@@ -30,10 +31,10 @@ The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`) and `PYTHON
 
 | Folder | Contents |
 |---|---|
-| `cells/CELL/` | schematic, symbol and layout script of each cell |
+| `cells/CELL/` | schematic, symbol and layout script of each cell, with the cell's own subcircuits |
 | `layout/` | Magic Tcl procedures shared by the layout scripts |
 | `tech/` | the template measurement and the template it writes |
-| `char/` | characterisation drivers |
+| `char/` | characterisation drivers, the shared ngspice layer and the design benches' drivers |
 | `benches/` | ngspice decks |
 | `lef/` | committed LEF views, written by Magic |
 | `doc/` | design notes and the review table |
