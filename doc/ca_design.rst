@@ -115,7 +115,7 @@ The windows overlap from 2.116 to 6.652 ns, so this sizing would serve both corn
 
 The chain is skewed so that CLK falling resets it quickly, in 0.36 ns at tt and 0.56 ns at ss from CLK falling to the delayed CLK falling. A CLK low time shorter than that reset still shortens the next pulse (second review, S3), and the shortest CLK low time is characterised with the clocked cells.
 
-The long runs take steps of up to 50 ns after the decision. ngspice's default charge tolerance (``chgtol``, 1e-14 C) is far above the coupling charges here (1 fF times 10 mV), and with it a one-low vector read 0 at tt with 2 ns steps while 20 ps steps read 1. Every accumulation bench therefore sets ``chgtol=1e-18``, and the window bench fails if a long run and the fine run of the same vector disagree at the end of the fine run.
+The long runs take steps of up to 50 ns after the decision. ngspice's default charge tolerance (``chgtol``, 1e-14 C) is far above the coupling charges here (1 fF times 10 mV), and with it a one-low vector read 0 at tt with 2 ns steps while 20 ps steps read 1 (a run of the window bench on the first sizing). Every accumulation bench therefore sets ``chgtol=1e-18``, and the window bench fails if a long run and the fine run of the same vector disagree at the end of the fine run.
 
 Capacitor
 ---------

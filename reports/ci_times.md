@@ -41,3 +41,26 @@ The sign-off printed these times per check for the one drawn cell, on 8 cores an
 | lef, original | 1 s each | 1 s each |
 
 The scaling below is an estimate, not a run. We take drc, lvs, pex, lef and original to grow with the number of cells (19 s of core time per cell, 3.5 minutes for eleven), and abutment to grow with the number of side-by-side junctions. There were 15 junctions for one cell, and the check stops at 500, so abutment is taken as at most 33 times 14 s, about 8 minutes if it were serial. Together that is under 12 minutes of sign-off for eleven drawn cells before logic, arcs and the spec benches, which get their own measurements when they exist.
+
+## Charge-accumulation design benches
+
+The runs below were made on 2026-12-20 from fresh clones of commit 4e4ee80, with an empty HOME, on the same 8-core machine.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` (`make -j8 test`) | 8 | 9 min 38 s |
+| `taskset -c 0,1 .ci/run` (`make -j2 test`) | 2 | 15 min 34 s |
+
+Both ended with `199 passed, 0 failed` (one listed miss) and `SIGNOFF OPEN`, and left the clone as committed.
+
+The new stages were then run alone in the 8-core clone with `taskset -c 2-7` (six cores), from an empty build folder for each, while the 2-core run used cores 0 and 1.
+
+| Stage | Command | Wall time |
+|---|---|---|
+| comb probe, layout and extraction | `make comb` | 3.0 s |
+| f_min bench | `make ca-fmin` | 19.0 s |
+| window bench, both corners | `make ca-window` | 128 s |
+| spread budget, Monte Carlo and sweep | `make ca-budget` | 497 s |
+| own tests | `tclsh tests/all.tcl` | 26 s |
+
+The budget's Monte Carlo is one ngspice session of 100 samples on one core, and it sets the length of the whole run: it took 388 s inside the 8-core CI run, and the budget stage 394 s in all. In the 2-core run the budget stage took 608 s. No stage was cut to fit.
