@@ -72,7 +72,7 @@ comb: $(BUILD)/extracted/$(COMB).spice
 $(BUILD)/extracted/$(COMB).spice: $(BUILD)/mag/$(COMB).mag benches/comb/$(COMB).spice signoff/comb_probe.toml
 	signoff extract signoff/comb_probe.toml $(COMB)
 
-# The comparison with the hand calculation is judged in tests/comb.test.
+# The comparison with the hand calculation is judged in tests/ca_design.test.
 comb-check: comb
 	tclsh char/comb.tcl
 
