@@ -47,7 +47,6 @@ namespace eval cabudget {
 
     # whole cell and Monte Carlo
     variable samples 100
-    variable sessions 1
     variable seed 1861
     variable mcReset 1.2e-9 ;# CLK low
     variable mcSettle 1e-9 ;# CLK high after the pulse
@@ -829,19 +828,6 @@ proc cabudget::mc_names {} {
     return $names
 }
 
-# Samples of one session, numbered on through the sessions
-proc cabudget::mc_range {session} {
-    variable samples
-    variable sessions
-    set size [expr {($samples + $sessions - 1) / $sessions}]
-    set first [expr {($session - 1) * $size + 1}]
-    set count [expr {min($size, $samples - $first + 1)}]
-    if {$session < 1 || $count < 1} {
-        error "no Monte Carlo samples for session $session"
-    }
-    list $first $count
-}
-
 proc cabudget::mc_session {folder netlistPath sizes tp vsw0 first count seed mismatch} {
     variable corner
     set vdd [dict get [corners::get $corner] vdd]
@@ -1170,29 +1156,25 @@ proc cabudget::steps_job {} {
     return $results
 }
 
-# Session k draws with seed + k - 1.
-proc cabudget::mc_job {session} {
+proc cabudget::mc_run {name count mismatch} {
     variable run
     variable corner
     variable netlist
     variable seed
     set context [context]
     set vsw0 [dict get [read_result levels_$corner] levels vsw]
-    lassign [mc_range $session] first count
-    lassign [mc_session [file join $run mc_$session] $netlist [dict get $context sizes] \
-        [dict get $context pulses $corner] $vsw0 $first $count [expr {$seed + $session - 1}] 1] results version
+    mc_session [file join $run $name] $netlist [dict get $context sizes] \
+        [dict get $context pulses $corner] $vsw0 1 $count $seed $mismatch
+}
+
+proc cabudget::mc_job {} {
+    variable samples
+    lassign [mc_run mc $samples 1] results version
     dict create results $results version $version
 }
 
 proc cabudget::mc_nominal_job {} {
-    variable run
-    variable corner
-    variable netlist
-    variable seed
-    set context [context]
-    set vsw0 [dict get [read_result levels_$corner] levels vsw]
-    lassign [mc_session [file join $run mc_nominal] $netlist [dict get $context sizes] \
-        [dict get $context pulses $corner] $vsw0 1 1 $seed 0] results
+    lassign [mc_run mc_nominal 1 0] results
     dict get $results s1
 }
 
@@ -1246,7 +1228,7 @@ proc cabudget::job {name} {
         {^levels_(.+)$} {set result [levels_job [lindex $match 1]]}
         {^steps$} {set result [steps_job]}
         {^mc_nominal$} {set result [mc_nominal_job]}
-        {^mc_([0-9]+)$} {set result [mc_job [lindex $match 1]]}
+        {^mc$} {set result [mc_job]}
         {^drawn$} {set result [drawn_job]}
         {^point_([0-9]+)$} {set result [point_job [lindex $match 1]]}
         default {error "unknown job $name"}
@@ -1556,7 +1538,6 @@ proc cabudget::report_text {data} {
     variable listed
     variable comb
     variable samples
-    variable sessions
     variable seed
     variable ratioLimits
     variable thresholdStep
@@ -1761,8 +1742,8 @@ proc cabudget::report_text {data} {
     # MONTE CARLO
     lappend out "## Monte Carlo at $corner"
     lappend out ""
-    lappend out "benches/ca_mc.sp runs with mos_tt_mismatch and one thread in $sessions ngspice sessions side by side,\
-        session k with rndseed [expr {$seed}] + k - 1, for $samples samples in all. Each sample reruns the deck\
+    lappend out "benches/ca_mc.sp runs with mos_tt_mismatch and one thread in one ngspice session with rndseed $seed,\
+        for $samples samples. Each sample reruns the deck\
         after a reset, which draws new mismatch values (the run stops if the first two samples are equal), in two\
         parts:"
     lappend out ""
@@ -1773,8 +1754,7 @@ proc cabudget::report_text {data} {
         all inputs high, then each input low in turn, CLK timed as for the thresholds, and Y read at the end of\
         each CLK high."
     lappend out ""
-    lappend out "We split the samples over sessions because with chgtol at 1e-18 C one session of $samples samples\
-        would take longer than the stage may run. The same deck without mismatch reproduces the levels deck within\
+    lappend out "The same deck without mismatch reproduces the levels deck within\
         [millivolts [dict get $data nominal_difference]] mV and reads every vector correctly."
     lappend out ""
     lappend out "| Quantity | Nominal (V) | Monte Carlo mean (V) | Hand sigma (mV) | Monte Carlo sigma (mV) | Ratio | Verdict |"
@@ -1893,7 +1873,6 @@ proc cabudget::assemble {} {
     variable corner
     variable infoCorner
     variable samples
-    variable sessions
     variable sweepScales
     variable inputs
     variable template
@@ -1919,12 +1898,9 @@ proc cabudget::assemble {} {
 
     # MONTE CARLO
     set vdd [dict get [corners::get $corner] vdd]
-    set results {}
-    for {set session 1} {$session <= $sessions} {incr session} {
-        set results [dict merge $results [dict get [read_result mc_$session] results]]
-    }
+    set results [dict get [read_result mc] results]
     if {[dict size $results] != $samples} {
-        error "the Monte Carlo sessions hold [dict size $results] samples, not $samples"
+        error "the Monte Carlo session holds [dict size $results] samples, not $samples"
     }
     set monteCarlo [monte_carlo $results $budget $vdd]
     set difference [nominal_difference [read_result mc_nominal] $levels $vdd]
@@ -1962,7 +1938,6 @@ proc cabudget::main {arguments} {
     variable corner
     variable infoCorner
     variable samples
-    variable sessions
     variable sweepScales
     variable parallel
 
@@ -1984,10 +1959,7 @@ proc cabudget::main {arguments} {
     # The Monte Carlo centres its DC sweep on the nominal switching point, so
     # the levels at tt run first. The longest jobs start first.
     set times [run_jobs [list levels_$corner] 1]
-    set names {}
-    for {set session 1} {$session <= $sessions} {incr session} {
-        lappend names mc_$session
-    }
+    set names mc
     for {set index [llength $sweepScales]} {$index >= 1} {incr index -1} {
         lappend names point_$index
     }

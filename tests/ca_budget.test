@@ -424,15 +424,6 @@ test ca_budget-9.8 {the session seeds, redraws before both parts of every sample
         [lsort -unique [lsearch -all -inline -glob $lines {option reltol=*}]] [lindex $lines end]
 } -result {{set num_threads=1} {set rndseed=1861} setseed 6 6 {{echo mc case s4} {echo mc case s5} {echo mc case s6}} {{option reltol=1e-3} {option reltol=1e-4}} quit}
 
-test ca_budget-9.10 {samples are numbered on through the sessions} -body {
-    set saved [list $cabudget::samples $cabudget::sessions]
-    set cabudget::samples 100
-    set cabudget::sessions 3
-    set ranges [list [cabudget::mc_range 1] [cabudget::mc_range 2] [cabudget::mc_range 3]]
-    lassign $saved cabudget::samples cabudget::sessions
-    return $ranges
-} -result {{1 34} {35 34} {69 32}}
-
 test ca_budget-9.9 {Y is read just before each CLK fall} -body {
     set times [cabudget::mc_times 2e-9]
     list [format %.3g [dict get $times v8]] [format %.3g [dict get $times v7]] \

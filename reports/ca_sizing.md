@@ -94,12 +94,12 @@ With both simulated sensitivities in place of the formula, sigma V(CL) with all 
 
 ## Monte Carlo at typ_1p20V_25C
 
-benches/ca_mc.sp runs with mos_tt_mismatch and one thread in 1 ngspice sessions side by side, session k with rndseed 1861 + k - 1, for 100 samples in all. Each sample reruns the deck after a reset, which draws new mismatch values (the run stops if the first two samples are equal), in two parts:
+benches/ca_mc.sp runs with mos_tt_mismatch and one thread in one ngspice session with rndseed 1861, for 100 samples. Each sample reruns the deck after a reset, which draws new mismatch values (the run stops if the first two samples are equal), in two parts:
 
 - V8 and V7 from one instance of the core with SENSE held at vdd, driven for two cycles with the ideal pulse, maximum step and reltol of the levels deck: all inputs high in the first cycle, input A low in the second; and Vsw from the sense copy of the hand budget, swept in DC;
 - the function of the whole cell with its own pulse through every deciding vector in one transient: all inputs high, then each input low in turn, CLK timed as for the thresholds, and Y read at the end of each CLK high.
 
-We split the samples over sessions because with chgtol at 1e-18 C one session of 100 samples would take longer than the stage may run. The same deck without mismatch reproduces the levels deck within 0.16 mV and reads every vector correctly.
+The same deck without mismatch reproduces the levels deck within 0.16 mV and reads every vector correctly.
 
 | Quantity | Nominal (V) | Monte Carlo mean (V) | Hand sigma (mV) | Monte Carlo sigma (mV) | Ratio | Verdict |
 | --- | ---: | ---: | ---: | ---: | ---: | --- |
