@@ -11,13 +11,13 @@ LAYOUT_PROCS := $(wildcard layout/*.tcl)
 MAGS := $(DRAWN:%=$(BUILD)/mag/%.mag)
 LEFS := $(DRAWN:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all views check-env template schematics layout extract lef signoff test comb comb-check ca-fmin ca-window ca-budget
+.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report signoff test comb comb-check ca-fmin ca-window ca-budget
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views signoff
 
-views: template schematics layout lef extract sizing comb ca-fmin ca-window ca-budget
+views: template schematics layout lef extract lib verilog lib-report sizing comb ca-fmin ca-window ca-budget
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must point at a folder holding ihp-sg13g2" >&2; exit 1; }
@@ -56,7 +56,11 @@ $(BUILD)/lef/%.lef: $(BUILD)/mag/%.mag layout/lef.tcl
 	  cat $(BUILD)/lef/raw/$*.lef; } > $@
 
 # EXTRACTION AND SIGN-OFF
-extract: layout schematics
+EXTRACTED := $(DRAWN:%=$(BUILD)/extracted/%.spice)
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(MAGS) $(DRAWN:%=$(BUILD)/lvs/%.spice) $(DRAWN:%=$(BUILD)/sch/%.spice)
 	signoff extract $(CONFIG) $(DRAWN)
 
 signoff: views
@@ -111,6 +115,47 @@ $(BUILD)/ca_budget/result.tcl: char/ca_budget.tcl char/ca_window.tcl char/comb.t
   benches/ca_mc.sp $(NGSPICE_LAYER) tech/template.tcl $(CA_NETLIST) \
   $(CORNERS:%=$(BUILD)/ca_window/%/result.tcl) $(BUILD)/extracted/$(COMB).spice
 	tclsh char/ca_budget.tcl
+
+# CHARACTERISATION
+# One ngspice session per cell, pin and corner, after the corner's
+# max_capacitance search, so make -j spreads the pins over the cores.
+CHARACTERISED := UNSTAK_NAND8_STK_X1
+CHARACTERISER := char/characterise.tcl char/cells.tcl $(NGSPICE_LAYER)
+CHAR := $(BUILD)/char
+LIBS := $(CORNERS:%=$(BUILD)/lib/unstak_%.lib)
+VERILOG := $(CHARACTERISED:%=$(BUILD)/verilog/%.v)
+
+lib: $(LIBS)
+
+verilog: $(VERILOG)
+
+# corner, cell
+define characterise_cell
+$(CHAR)/$(1)/$(2)/max_capacitance.tcl: $(CHARACTERISER) $(BUILD)/extracted/$(2).spice
+	tclsh char/characterise.tcl max_capacitance $(1) $(2)
+
+$(CHAR)/$(1)/$(2)/leakage.tcl: $(CHARACTERISER) $(BUILD)/extracted/$(2).spice
+	tclsh char/characterise.tcl leakage $(1) $(2)
+
+$(CHAR)/$(1)/$(2)/arcs_%.tcl: $(CHAR)/$(1)/$(2)/max_capacitance.tcl
+	tclsh char/characterise.tcl arcs $(1) $(2) $$*
+
+$(BUILD)/lib/unstak_$(1).lib: $(CHAR)/$(1)/$(2)/max_capacitance.tcl $(CHAR)/$(1)/$(2)/leakage.tcl \
+  $(foreach pin,$(shell tclsh char/characterise.tcl pins $(2)),$(CHAR)/$(1)/$(2)/arcs_$(pin).tcl) \
+  $(BUILD)/lef/$(2).lef
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CHARACTERISED),$(eval $(call characterise_cell,$(corner),$(cell)))))
+
+$(BUILD)/lib/unstak_%.lib: char/liberty.tcl $(CHARACTERISER)
+	tclsh char/liberty.tcl $* $(CHARACTERISED)
+
+$(BUILD)/verilog/%.v: char/verilog.tcl char/liberty.tcl $(BUILD)/lib/unstak_typ_1p20V_25C.lib
+	tclsh char/verilog.tcl $(BUILD)/lib/unstak_typ_1p20V_25C.lib $*
+
+# The worst arc against the kit's sg13g2_nand4_1, from both Liberty files.
+lib-report: $(LIBS)
+	tclsh char/compare.tcl
 
 # OWN TESTS
 test: views

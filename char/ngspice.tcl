@@ -123,15 +123,37 @@ proc ngspice::run {folder script {files {}}} {
 # parameters, runs the deck's own analysis and then the given commands, in
 # which {label} stands for the case label.
 proc ngspice::case_script {tag deck cases commands} {
-    set lines [list {set num_threads=1} "source $deck"]
+    set runs {}
     foreach {label parameters} $cases {
+        lappend runs [list $label $parameters [string map [list "{label}" $label] $commands]]
+    }
+    run_script $tag $deck $runs
+}
+
+# The same with commands of their own for every case: runs is a list of
+# label, parameters and commands.
+proc ngspice::run_script {tag deck runs} {
+    set steps {}
+    foreach run $runs {
+        lassign $run label parameters commands
+        set setup {}
         dict for {name value} $parameters {
-            lappend lines "alterparam $name=$value"
+            lappend setup "alterparam $name=$value"
         }
-        lappend lines reset run "echo $tag case $label"
-        foreach command $commands {
-            lappend lines [string map [list "{label}" $label] $command]
-        }
+        lappend setup reset run
+        lappend steps [list $label $setup $commands]
+    }
+    command_script $tag $deck $steps
+}
+
+# Session script in which every case runs its own setup commands, which
+# alter the circuit and run an analysis without reloading the deck, and
+# then its own measurements. steps is a list of label, setup and commands.
+proc ngspice::command_script {tag deck steps} {
+    set lines [list {set num_threads=1} "source $deck"]
+    foreach step $steps {
+        lassign $step label setup commands
+        lappend lines {*}$setup "echo $tag case $label" {*}$commands
     }
     lappend lines "echo $tag end" quit
     return [join $lines \n]\n
@@ -204,6 +226,75 @@ proc ngspice::require {results labels names} {
                 error "measurement $name is missing in case $label"
             }
         }
+    }
+}
+
+# MEASUREMENTS
+
+# Full 0 to 100% time of an ideal ramp whose 20 to 80% time is slew.
+proc ngspice::ramp_time {slew} {
+    expr {$slew / (0.8 - 0.2)}
+}
+
+proc ngspice::threshold {vdd {share 0.5}} {
+    format %.6g [expr {$share * $vdd}]
+}
+
+# Delay from one edge of the trigger to one edge of the target, both at 50%
+# of the supply. edge is rise or fall, and count picks the edge of that kind.
+proc ngspice::delay_command {name trigger triggerEdge target targetEdge vdd {count 1}} {
+    set level [threshold $vdd]
+    format {meas tran %s trig v(%s) val=%s %s=%d targ v(%s) val=%s %s=%d} \
+        $name $trigger $level $triggerEdge $count $target $level $targetEdge $count
+}
+
+# Transition time of one edge between 20% and 80% of the supply.
+proc ngspice::slew_command {name signal edge vdd {count 1}} {
+    set low [threshold $vdd 0.2]
+    set high [threshold $vdd 0.8]
+    if {$edge eq "rise"} {
+        lassign [list $low $high] first second
+    } elseif {$edge eq "fall"} {
+        lassign [list $high $low] first second
+    } else {
+        error "edge must be rise or fall: $edge"
+    }
+    format {meas tran %s trig v(%s) val=%s %s=%d targ v(%s) val=%s %s=%d} \
+        $name $signal $first $edge $count $signal $second $edge $count
+}
+
+# STEP CHECK
+
+# Largest change of any of the named measurements between each case and its
+# copy under suffix, as a label, a measurement name and the change. With no
+# names, every measurement of the case counts.
+proc ngspice::step_change {results labels suffix {names {}}} {
+    set worstLabel {}
+    set worstName {}
+    set worstChange 0.0
+    foreach label $labels {
+        set judged $names
+        if {$judged eq ""} {
+            set judged [dict keys [dict get $results $label]]
+        }
+        foreach name $judged {
+            set change [expr {abs([dict get $results $label$suffix $name] - [dict get $results $label $name])}]
+            if {$worstLabel eq "" || $change > $worstChange} {
+                set worstLabel $label
+                set worstName $name
+                set worstChange $change
+            }
+        }
+    }
+    list $worstLabel $worstName $worstChange
+}
+
+# Fails when halving the time step moved a delay by more than the tolerance.
+proc ngspice::step_settled {stepCheck tolerance} {
+    lassign $stepCheck label name change
+    if {$change > $tolerance} {
+        error "halving the time step moves $name in case $label by\
+            [format %.3f [expr {$change * 1e12}]] ps"
     }
 }
 

@@ -20,28 +20,11 @@ namespace eval sizing {
     variable stepTolerance 0.2e-12 ;# s, allowed change with the step halved
 }
 
-# STIMULUS AND THRESHOLDS
-
-# Full 0 to 100% ramp of an ideal input whose 20 to 80% time is slew.
-proc sizing::ramp_time {slew} {
-    expr {$slew / (0.8 - 0.2)}
-}
-
-proc sizing::threshold {vdd} {
-    expr {0.5 * $vdd}
-}
+# STIMULUS
 
 # Deck parameters for one input slew in ns, in the units ngspice expects.
 proc sizing::case_parameters {slew vdd load} {
-    dict create vdd $vdd load $load ramp [format %.6g [expr {[ramp_time $slew] * 1e-9}]]
-}
-
-# One ngspice delay measurement from the first edge of the trigger to the
-# first edge of the target, both at the 50% threshold.
-proc sizing::delay_command {name trigger triggerEdge target targetEdge vdd} {
-    set level [format %.6g [threshold $vdd]]
-    format {meas tran %s trig v(%s) val=%s %s=1 targ v(%s) val=%s %s=1} \
-        $name $trigger $level $triggerEdge $target $level $targetEdge
+    dict create vdd $vdd load $load ramp [format %.6g [expr {[ngspice::ramp_time $slew] * 1e-9}]]
 }
 
 proc sizing::measurement_name {edge path} {
@@ -54,8 +37,8 @@ proc sizing::bench_commands {vdd} {
     set commands {}
     foreach path $paths {
         lappend commands \
-            [delay_command [measurement_name fall $path] trig rise y_$path fall $vdd] \
-            [delay_command [measurement_name rise $path] trig fall y_$path rise $vdd]
+            [ngspice::delay_command [measurement_name fall $path] trig rise y_$path fall $vdd] \
+            [ngspice::delay_command [measurement_name rise $path] trig fall y_$path rise $vdd]
     }
     return $commands
 }
@@ -155,36 +138,6 @@ proc sizing::worst {results slew path edge} {
 
 proc sizing::verdict {unstakWorst kitWorst} {
     expr {$unstakWorst <= $kitWorst ? "PASS" : "FAIL"}
-}
-
-# STEP CHECK
-
-# Largest change of any delay between each case and its copy under suffix,
-# as a label, a measurement name and a change in seconds.
-proc sizing::step_change {results labels suffix} {
-    set worstLabel {}
-    set worstName {}
-    set worstChange 0.0
-    foreach label $labels {
-        foreach name [dict keys [dict get $results $label]] {
-            set change [expr {abs([dict get $results $label$suffix $name] - [dict get $results $label $name])}]
-            if {$worstLabel eq "" || $change > $worstChange} {
-                set worstLabel $label
-                set worstName $name
-                set worstChange $change
-            }
-        }
-    }
-    list $worstLabel $worstName $worstChange
-}
-
-# Fails when halving the time step moved a delay by more than the tolerance.
-proc sizing::step_settled {stepCheck tolerance} {
-    lassign $stepCheck label name change
-    if {$change > $tolerance} {
-        error "halving the time step moves $name in case $label by\
-            [format %.3f [expr {$change * 1e12}]] ps"
-    }
 }
 
 # REPORT
@@ -336,8 +289,8 @@ proc sizing::main {arguments} {
     require $results [case_labels $slews] [bench_names]
     require $results [case_labels $slews /half] [bench_names]
 
-    set stepCheck [step_change $results [case_labels $slews] /half]
-    step_settled $stepCheck $stepTolerance
+    set stepCheck [ngspice::step_change $results [case_labels $slews] /half]
+    ngspice::step_settled $stepCheck $stepTolerance
 
     set command [join [list tclsh char/sizing.tcl {*}$arguments]]
     set stream [open $report w]

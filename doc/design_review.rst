@@ -44,7 +44,7 @@ First review
      - With ``setup_falling`` and ``hold_rising`` only, an input that falls 0.5 ns into evaluation meets its check with 5 ns of slack while the charge it already moved gives a false match.
      - medium
      - ``setup_rising`` with rise and fall constraints on the DFT and accumulation cells, ``hold_falling`` on DFT, ``hold_rising`` to the end of the pulse on the accumulation cells, and the monotonic A to Y arc with ``setup_falling`` only on DFL.
-     - A characteriser test with an input falling 0.1 ns after CLK rises, and ``arcs`` (characteriser not written yet).
+     - A characteriser test with an input falling 0.1 ns after CLK rises, and ``arcs`` (the characteriser has no clocked arcs yet).
    * - R7
      - At the skewed corners the accumulation window differs by more than a decade (0.43 to 0.87 ns at fs, 24.6 to 94.8 ns at sf), so one CLK high time gives zero yield at one of them before mismatch.
      - medium
@@ -59,7 +59,7 @@ First review
      - The NAND8 stack sizing rule named no load: a single-finger 0.74 um stack beats the kit's NAND4 into OR2 path at 1 fF but takes 4.8 ns against 0.89 ns at 300 fF.
      - medium
      - Size at the 23.4 fF index point with at most two fingers per series device, cap the load with ``max_capacitance`` and state the area against the kit path.
-     - ``make sizing`` (``char/sizing.tcl``), which simulates the schematic and the kit path in one deck, and later the side-by-side OpenSTA run of the block. ``max_capacitance`` comes with the Liberty.
+     - ``make sizing`` (``char/sizing.tcl``) on the schematic. On the extracted cell, ``make lib`` finds ``max_capacitance`` where the delay passes twice the kit path's, and tests stk-design-1.1 and 1.2 hold the falling delay at 23.4 fF to the kit path's at both corners. The side-by-side OpenSTA run of the block comes later.
    * - R10
      - The kit's cells differ in their pSD side overhang (0.07 um in sg13g2_inv_1, 0.08 um in sg13g2_xnor2_1), so a template that requires every number to agree stops ``make template``.
      - medium

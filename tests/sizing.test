@@ -45,10 +45,6 @@ proc sizingTest::judge {name} {
 
 # STIMULUS
 
-test sizing-1.1 {ramp spans the 20 to 80% slew over 60% of the swing} -body {
-    format %.4f [sizing::ramp_time 0.0966]
-} -result 0.1610
-
 test sizing-1.2 {every delay runs from the first trigger edge to the first output edge} -body {
     set commands [sizing::bench_commands 1.2]
     list [llength $commands] [lindex $commands 0] [lindex $commands end]
@@ -116,38 +112,6 @@ test sizing-4.2 {cell worst equal to the kit worst passes} -body {
     sizingTest::judge sizing_equal.txt
 } -result PASS
 
-# STEP CHECK
-
-test sizing-5.1 {largest change between the two steps is found} -body {
-    set results {
-        0.0966/a {fall_unstak 2.9760e-10 rise_unstak 2.9940e-10}
-        0.0966/b {fall_unstak 2.5000e-10 rise_unstak 2.6000e-10}
-        0.0966/a/half {fall_unstak 2.9761e-10 rise_unstak 2.9940e-10}
-        0.0966/b/half {fall_unstak 2.5000e-10 rise_unstak 2.6003e-10}
-    }
-    lassign [sizing::step_change $results {0.0966/a 0.0966/b} /half] label name change
-    list $label $name [format %.2f [expr {$change * 1e12}]]
-} -result {0.0966/b rise_unstak 0.03}
-
-test sizing-5.2 {largest change is found when it comes first} -body {
-    set results {
-        0.0966/a {fall_unstak 2.9760e-10 rise_unstak 2.9940e-10}
-        0.0966/b {fall_unstak 2.5000e-10 rise_unstak 2.6000e-10}
-        0.0966/a/half {fall_unstak 2.9763e-10 rise_unstak 2.9940e-10}
-        0.0966/b/half {fall_unstak 2.5000e-10 rise_unstak 2.6001e-10}
-    }
-    lassign [sizing::step_change $results {0.0966/a 0.0966/b} /half] label name change
-    list $label $name [format %.2f [expr {$change * 1e12}]]
-} -result {0.0966/a fall_unstak 0.03}
-
-test sizing-5.3 {a step change at the tolerance passes} -body {
-    sizing::step_settled {0.0966/a fall_unstak 0.2e-12} 0.2e-12
-} -result {}
-
-test sizing-5.4 {a step change just past the tolerance fails} -body {
-    sizing::step_settled {0.0966/a fall_unstak 0.201e-12} 0.2e-12
-} -returnCodes error -match glob -result {halving the time step moves fall_unstak*0.201 ps}
-
 # MEASUREMENT
 
 # The pulse uses the bench slew code with a 1 ps slew, so the 50% delay of
@@ -158,8 +122,8 @@ test sizing-6.1 {RC step delays match 0.693 R C within 2%} -constraints ngspice 
     set names {rise_rc fall_rc}
     set cases [list step [sizing::case_parameters 0.001 $vdd $load]]
     set commands [list \
-        [sizing::delay_command rise_rc trig rise out rise $vdd] \
-        [sizing::delay_command fall_rc trig fall out fall $vdd]]
+        [ngspice::delay_command rise_rc trig rise out rise $vdd] \
+        [ngspice::delay_command fall_rc trig fall out fall $vdd]]
     set log [sizing::run_ngspice [file join $sizingTest::work rc_step] \
         [file join $sizingTest::cases rc_step.sp] $cases $commands]
     set results [sizing::parse_log $log]

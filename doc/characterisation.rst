@@ -1,0 +1,112 @@
+Characterisation
+================
+
+The library's Liberty comes from our own ngspice-45 runs on the netlist that ``signoff extract`` writes for each cell, at typ_1p20V_25C and slow_1p08V_125C. ``make lib`` writes ``build/lib/unstak_CORNER.lib``, ``make verilog`` writes one Verilog model per cell from the typical Liberty, and both are committed under ``lib/`` and ``verilog/``. The characteriser handles combinational cells. Clocked arcs come with the first clocked cell. UNSTAK_NAND8_STK_X1 is the only characterised cell so far.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - Output
+   * - max_capacitance search, per corner and cell
+     - ``char/characterise.tcl max_capacitance CORNER CELL``
+     - ``build/char/CORNER/CELL/max_capacitance.tcl``
+   * - leakage of every input state
+     - ``char/characterise.tcl leakage CORNER CELL``
+     - ``build/char/CORNER/CELL/leakage.tcl``
+   * - delay, slew, energy and input charge over the grid, per input
+     - ``char/characterise.tcl arcs CORNER CELL PIN``
+     - ``build/char/CORNER/CELL/arcs_PIN.tcl``
+   * - Liberty of a corner
+     - ``char/liberty.tcl CORNER CELL ...``
+     - ``build/lib/unstak_CORNER.lib``
+   * - Verilog
+     - ``char/verilog.tcl LIBERTY CELL``
+     - ``build/verilog/CELL.v``
+   * - worst arc against sg13g2_nand4_1
+     - ``char/compare.tcl``
+     - ``reports/liberty_nand8_stk_x1.md``
+
+Every step is one ngspice session with one thread, and make runs the pins of both corners side by side. A session loads one deck per cell, pin and corner, then sets each grid point with ``alter`` on the sources and the load and runs its own ``tran``, so the models load once. The session code (scripts, log parsing, delay and slew measurements and the step check) lives in ``char/ngspice.tcl``, which the sizing bench and the accumulation benches share.
+
+Measurements
+------------
+
+- Delays run between the 50% points and slews between 20% and 80%, as in the kit's Liberty.
+- The input is an ideal ramp whose 20 to 80% time is the index slew, so the full ramp lasts the slew over 0.6. Each case starts from the DC operating point with the input low, ramps it up, waits for the output to settle and ramps it down. An output more than 2% of the supply away from its rail at the end of either window stops the run.
+- The settling window is 2 ns plus 40 ps per fF of load. The largest time step is 0.25% of that window and at most 10 ps. Halving it at the judged point (0.0966 ns, 23.4 fF) and at the fastest point may move no delay or slew by more than 0.5 ps.
+- Each arc takes the slowest side state that it allows. Every NAND8 input decides Y only with the other seven high, so the arcs carry no ``when``.
+- Internal energy is the supply's energy in the window of one input edge, less the leakage over the window and, on a rising output, less the load's C V². It is written in pJ in the kit's ``rise_power`` and ``fall_power`` tables.
+- Pin capacitance is the charge that the input source delivers over its swing at the judged point, on each edge, with the output switching.
+- Leakage is taken in all 256 states with ``op``, and only from the cell's own supply. ``cell_leakage_power`` is their mean, and 16 states are written as ``leakage_power`` groups: all inputs high, all low, each input low alone, and the first two to seven inputs low.
+
+Grid and max_capacitance
+------------------------
+
+The slews are the kit's seven index points, 0.0186 to 2.5074 ns. The loads are the kit's index points under the cell's ``max_capacitance``, followed by ``max_capacitance`` itself. No grid point was cut for the CI budget.
+
+``max_capacitance`` follows the plan's stack rule. It is the load where the cell's worst delay of either edge passes twice the worst delay of the kit path of the same function, at an input slew of 0.0966 ns. For UNSTAK_NAND8_STK_X1 the kit path is two sg13g2_nand4_1 into sg13g2_or2_1, from the kit's SPICE netlists, simulated in the same deck. The search brackets the load between 1 and 300 fF, narrows the bracket by regula falsi with the Illinois step to 1 fF, rounds down to 0.1 fF, and simulates every pin once more at the result.
+
+.. list-table:: UNSTAK_NAND8_STK_X1 (``make lib``)
+   :header-rows: 1
+
+   * - Corner
+     - max_capacitance
+     - Loads of the grid (fF)
+     - Worst fall at 0.0966 ns and 23.4 fF, cell against kit path
+   * - typ_1p20V_25C
+     - 255.4 fF
+     - 1, 23.4, 39, 64.8, 108, 180, 255.4
+     - 305.0 ps (H) against 309.3 ps (D)
+   * - slow_1p08V_125C
+     - 253.8 fF
+     - 1, 23.4, 39, 64.8, 108, 180, 253.8
+     - 484.2 ps (H) against 488.2 ps (D)
+
+The extracted cell therefore still meets the sizing rule of the static stacks at 23.4 fF, by 1.4% at typical. Tests stk-design-1.1 and 1.2 hold it to that. The ratio to the kit path rises slowly with the load (1.24 at 1 fF, 2.07 at 300 fF at typical), so ``max_capacitance`` moves by several fF for a 0.1% change in either delay.
+
+Against the kit's own sg13g2_nand4_1 at the same point, from the kit's Liberty, the worst arc is slower by 5% at both corners, with a faster output slew (``reports/liberty_nand8_stk_x1.md``).
+
+Verilog
+-------
+
+Each model is a continuous assignment of the Liberty function and one specify path per input. The rise and fall delays of a path are its ``cell_rise`` and ``cell_fall`` at 0.0966 ns and 23.4 fF in the typical Liberty.
+
+Checks of our own
+-----------------
+
+``signoff`` re-simulates the delay and slew tables, pin capacitance, leakage and energy, and runs ``logic`` on the Verilog and Liberty. What it leaves to us is tested in ``tests/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Bound
+   * - delay and slew of both edges
+     - hand calculation of an inverting RC cell (20k up, 10k down) into 23.4 fF, driven by the characteriser's ramp (``tests/cases/char_rc.spice``)
+     - 1%
+   * - pin capacitance, energy, leakage
+     - the same RC cell's 2 fF input capacitor, zero internal energy and 1G supply resistor
+     - 1%
+   * - slew of pin H, both edges
+     - a second deck whose waveform is read and interpolated in Tcl (``tests/cases/second_edge.sp``)
+     - 2%
+   * - internal energy of pin H, both edges
+     - the same waveform, integrated in Tcl over other windows
+     - 5%
+   * - rise capacitance of pin H
+     - a 5 uA current source charging the pin to the supply (``tests/cases/second_pin.sp``)
+     - 10%
+   * - leakage, all high and A low
+     - a settled transient of two copies on their own supplies (``tests/cases/second_leakage.sp``)
+     - 2%
+   * - max_capacitance search, worst pins, slowest side state, grid, settling, Liberty and LEF reading, Verilog delays
+     - limit, order and garbled-input cases in ``tests/characterise.test``, ``tests/liberty.test``, ``tests/verilog.test`` and ``tests/compare.test``
+     -
+
+The second simulations of pin H run at the typical corner only. The constant-current deck first gave 2.83 fF against 4.58 fF. Its 1T resistor, which only gives the pin a DC path, let the gate's few pA of leakage lift the pin before the ramp, and 1G fixed it.

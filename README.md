@@ -17,10 +17,10 @@ The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`) and `PYTHON
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, rebuilt views) |
+| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs against ngspice, rebuilt views) |
 | Magic | layout from the cell scripts, and LEF |
 | xschem | schematics, netlisted for LVS and for simulation |
-| ngspice 45 | benches with the kit's models |
+| ngspice 45 | benches and characterisation with the kit's models |
 | Python with NumPy (`PYTHON_EXE`) | the field solution of the comb capacitor's cross-section |
 | KLayout (Python module) | measurement of the row template on the kit's GDS |
 | tclsh with tcllib's tcltest | the project's own tests |
@@ -37,11 +37,13 @@ The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`) and `PYTHON
 | `char/` | characterisation drivers, the shared ngspice layer and the design benches' drivers |
 | `benches/` | ngspice decks |
 | `lef/` | committed LEF views, written by Magic |
+| `lib/` | committed Liberty, one file per corner, written by the characteriser |
+| `verilog/` | committed Verilog models with specify blocks, written from the typical Liberty |
 | `doc/` | design notes and the review table |
 | `reports/` | short committed reports, each naming the run that made it |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | own tests (`tclsh tests/all.tcl`), their inputs and planted faults |
 
-Built files go to `build/`, which is not committed. The committed `tech/template.tcl` and `lef/*.lef` are compared with freshly built copies by the sign-off. After a deliberate change, copy `build/tech/template.tcl` or `build/lef/CELL.lef` over the committed file.
+Built files go to `build/`, which is not committed. The committed `tech/template.tcl`, `lef/*.lef`, `lib/*.lib` and `verilog/*.v` are compared with freshly built copies by the sign-off. After a deliberate change, copy the file from `build/tech/`, `build/lef/`, `build/lib/` or `build/verilog/` over the committed one.
 
 Every tool that the specification names is installed on the build machine, so no substitute is used.
