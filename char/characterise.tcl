@@ -327,7 +327,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         set chosen [slowest_states $byState]
     }
 
-    # grid, and the judged and fastest points again at half the step
+    # grid, and the judged, fastest and slowest points again at half the step
     set runs {}
     set labels {}
     set halves {}
@@ -342,7 +342,8 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
                     [arc_commands $pin $sense $parameters $vdd]]
             }
         }
-        foreach point [list $judged [list [lindex $slews 0] [lindex $loads 0]]] {
+        foreach point [list $judged [list [lindex $slews 0] [lindex $loads 0]] \
+            [list [lindex $slews end] [lindex $loads end]]] {
             set parameters [case_parameters {*}$point]
             dict set parameters maxstep [format %.6g [expr {[dict get $parameters maxstep] / 2.0}]]
             set label $index/[join $point /]

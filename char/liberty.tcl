@@ -94,8 +94,8 @@ proc liberty::header {corner cells results version} {
     lappend out "   operating point with the input low, ramps it up, waits until the output has settled"
     lassign $characterise::judged judgedSlew judgedLoad
     lappend out "   within 2% of its rail and ramps it down again. Halving the time step at the judged point"
-    lappend out "   (input slew $judgedSlew ns, load $judgedLoad pF) and at the fastest point moves no delay"
-    lappend out "   or slew by more than [format %.1f [expr {$characterise::stepTolerance * 1e12}]] ps."
+    lappend out "   (input slew $judgedSlew ns, load $judgedLoad pF) and at the grid's fastest and slowest"
+    lappend out "   points moves no delay or slew by more than [format %.1f [expr {$characterise::stepTolerance * 1e12}]] ps."
     lappend out ""
     lappend out "   Grid: the kit's seven input slews ($kitSlews ns),"
     lappend out "   and the kit's loads under each cell's max_capacitance followed by max_capacitance itself."

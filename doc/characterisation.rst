@@ -38,7 +38,7 @@ Measurements
 
 - Delays run between the 50% points and slews between 20% and 80%, as in the kit's Liberty.
 - The input is an ideal ramp whose 20 to 80% time is the index slew, so the full ramp lasts the slew over 0.6. Each case starts from the DC operating point with the input low, ramps it up, waits for the output to settle and ramps it down. An output more than 2% of the supply away from its rail at the end of either window stops the run.
-- The settling window is 2 ns plus 40 ps per fF of load. The largest time step is 0.25% of that window and at most 10 ps. Halving it at the judged point (0.0966 ns, 23.4 fF) and at the fastest point may move no delay or slew by more than 0.5 ps.
+- The settling window is 2 ns plus 40 ps per fF of load. The largest time step is 0.25% of that window and at most 10 ps. Halving it at the judged point (0.0966 ns, 23.4 fF) and at the grid's fastest and slowest points may move no delay or slew by more than 0.5 ps. The largest move in ``make lib`` was 0.23 ps, at the fastest point of the slow corner.
 - Each arc takes the slowest side state that it allows. Every NAND8 input decides Y only with the other seven high, so the arcs carry no ``when``.
 - Internal energy is the supply's energy in the window of one input edge, less the leakage over the window and, on a rising output, less the load's C V². It is written in pJ in the kit's ``rise_power`` and ``fall_power`` tables.
 - Pin capacitance is the charge that the input source delivers over its swing at the judged point, on each edge, with the output switching.
@@ -109,4 +109,4 @@ Checks of our own
      - limit, order and garbled-input cases in ``tests/characterise.test``, ``tests/liberty.test``, ``tests/verilog.test`` and ``tests/compare.test``
      -
 
-The second simulations of pin H run at the typical corner only. The constant-current deck first gave 2.83 fF against 4.58 fF. Its 1T resistor, which only gives the pin a DC path, let the gate's few pA of leakage lift the pin before the ramp, and 1G fixed it.
+In ``tclsh tests/all.tcl`` after ``make lib``, the RC cell's delays and slews came within 0.02% of the hand calculation, its fall capacitance within 0.5%, and the second simulations of pin H within 0.02% for slew, 0.6% and 2.3% for the falling and rising energy, 1.5% for the rise capacitance and 0.01% for leakage. The second simulations of pin H run at the typical corner only. The constant-current deck first gave 2.83 fF against 4.58 fF. Its 1T resistor, which only gives the pin a DC path, let the gate's few pA of leakage lift the pin before the ramp, and 1G fixed it.

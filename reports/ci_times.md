@@ -64,3 +64,27 @@ The new stages were then run alone in the 8-core clone with `taskset -c 2-7` (si
 | own tests | `tclsh tests/all.tcl` | 26 s |
 
 The budget's Monte Carlo is one ngspice session of 100 samples on one core, and it sets the length of the whole run: it took 388 s inside the 8-core CI run, and the budget stage 394 s in all. In the 2-core run the budget stage took 608 s. No stage was cut to fit.
+
+## Characterisation of UNSTAK_NAND8_STK_X1
+
+The runs below were made on 2026-12-20 from fresh clones of commit 7ed2cb0, with an empty HOME, on the same 8-core machine.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` (`make -j8 test`) | 8 | 13 min 11 s |
+| `taskset -c 0,1 .ci/run` (`make -j2 test`) | 2 | 25 min 40 s |
+
+Both ended with `307 passed, 0 failed` (one listed miss) and `SIGNOFF OPEN`, and left the clone as committed.
+
+The stage was then run alone in each clone, from empty `build/char`, `build/lib` and `build/verilog` folders, with the rest of the build in place.
+
+| Run | Cores | Wall time | Core time (user and system) |
+|---|---|---|---|
+| `make -j8 lib verilog` | 8 | 266 s | 1380 s |
+| `taskset -c 0,1 make -j2 lib verilog` | 2 | 671 s | 1324 s |
+
+The stage holds, for each corner, one max_capacitance search of about 90 s on one core, which every pin of that corner waits for, one leakage session of 256 operating points in about 10 s, and eight pin sessions of 52 transients each (49 grid points and three at half the step) of 60 to 80 s each.
+
+### Scaled to eleven cells
+
+This is an estimate, not a run. One 8-input cell costs 23 core-minutes at both corners. Taking every cell at that cost, eleven cells need about 250 core-minutes, or 32 minutes on 8 cores and 125 minutes on 2, before the clocked cells' setup, hold and pulse-width bisections. That is about three times the plan's 45 to 90 core-minutes, so the 2-core run would pass 60 minutes well before the library is complete. No point was cut for this issue, because CI with one characterised cell stays inside the budget on both core counts. The cut comes with the next characterised cells, in grid points stated in the Liberty header: five slews and four loads instead of seven by up to seven would take about 40% of the runs.
