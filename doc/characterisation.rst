@@ -59,17 +59,17 @@ The slews are the kit's seven index points, 0.0186 to 2.5074 ns. The loads are t
      - Loads of the grid (fF)
      - Worst fall at 0.0966 ns and 23.4 fF, cell against kit path
    * - typ_1p20V_25C
-     - 255.4 fF
-     - 1, 23.4, 39, 64.8, 108, 180, 255.4
-     - 305.0 ps (H) against 309.3 ps (D)
+     - 256.3 fF
+     - 1, 23.4, 39, 64.8, 108, 180, 256.3
+     - 304.0 ps (H) against 309.3 ps (D)
    * - slow_1p08V_125C
-     - 253.8 fF
-     - 1, 23.4, 39, 64.8, 108, 180, 253.8
-     - 484.2 ps (H) against 488.2 ps (D)
+     - 254.8 fF
+     - 1, 23.4, 39, 64.8, 108, 180, 254.8
+     - 482.4 ps (H) against 488.2 ps (D)
 
-The extracted cell therefore still meets the sizing rule of the static stacks at 23.4 fF, by 1.4% at typical. Tests stk-design-1.1 and 1.2 hold it to that. The ratio to the kit path rises slowly with the load (1.24 at 1 fF, 2.07 at 300 fF at typical), so ``max_capacitance`` moves by several fF for a 0.1% change in either delay.
+The extracted cell therefore still meets the sizing rule of the static stacks at 23.4 fF, by 1.7% at typical and 1.2% at slow. Tests stk-design-1.1 and 1.2 hold it to that. The ratio to the kit path rises slowly with the load (1.24 at 1 fF, 2.07 at 300 fF at typical), so ``max_capacitance`` moves by several fF for a 0.1% change in either delay.
 
-Against the kit's own sg13g2_nand4_1 at the same point, from the kit's Liberty, the worst arc is slower by 5% at both corners, with a faster output slew (``reports/liberty_nand8_stk_x1.md``).
+Against the kit's own sg13g2_nand4_1 at the same point, from the kit's Liberty, the worst arc is slower by about 5% at both corners, with a faster output slew (``reports/liberty_nand8_stk_x1.md``).
 
 Verilog
 -------
@@ -109,4 +109,4 @@ Checks of our own
      - limit, order and garbled-input cases in ``tests/characterise.test``, ``tests/liberty.test``, ``tests/verilog.test`` and ``tests/compare.test``
      -
 
-In ``tclsh tests/all.tcl`` after ``make lib``, the RC cell's delays and slews came within 0.02% of the hand calculation, its fall capacitance within 0.5%, and the second simulations of pin H within 0.02% for slew, 0.6% and 2.3% for the falling and rising energy, 1.5% for the rise capacitance and 0.01% for leakage. The second simulations of pin H run at the typical corner only. The constant-current deck first gave 2.83 fF against 4.58 fF. Its 1T resistor, which only gives the pin a DC path, let the gate's few pA of leakage lift the pin before the ramp, and 1G fixed it.
+In ``tclsh tests/all.tcl`` after ``make lib``, the RC cell's delays and slews came within 0.02% of the hand calculation, its fall capacitance within 0.5%, and the second simulations of pin H within 0.01% for slew, 0.2% and 2.3% for the falling and rising energy, 1.4% for the rise capacitance and 0.01% for leakage. The second simulations of pin H run at the typical corner only. The constant-current deck first gave 2.83 fF against 4.58 fF. Its 1T resistor, which only gives the pin a DC path, let the gate's few pA of leakage lift the pin before the ramp, and 1G fixed it.

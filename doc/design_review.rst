@@ -59,7 +59,7 @@ First review
      - The NAND8 stack sizing rule named no load: a single-finger 0.74 um stack beats the kit's NAND4 into OR2 path at 1 fF but takes 4.8 ns against 0.89 ns at 300 fF.
      - medium
      - Size at the 23.4 fF index point with at most two fingers per series device, cap the load with ``max_capacitance`` and state the area against the kit path.
-     - ``make sizing`` (``char/sizing.tcl``) on the schematic. On the extracted cell, ``make lib`` finds ``max_capacitance`` where the delay passes twice the kit path's, and tests stk-design-1.1 and 1.2 hold the falling delay at 23.4 fF to the kit path's at both corners. The side-by-side OpenSTA run of the block comes later.
+     - ``make sizing`` (``char/sizing.tcl``) on the schematic. On the extracted cell, ``make lib`` finds ``max_capacitance`` where the delay passes twice the kit path's, and tests stk-design-1.1 and 1.2 hold the falling delay at 23.4 fF to the kit path's at both corners. In the routed comparator bank (``make block``), OpenSTA times the cell beside the kit composite from both Liberty files (``reports/block_timing.csv``).
    * - R10
      - The kit's cells differ in their pSD side overhang (0.07 um in sg13g2_inv_1, 0.08 um in sg13g2_xnor2_1), so a template that requires every number to agree stops ``make template``.
      - medium

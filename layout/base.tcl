@@ -26,6 +26,7 @@ namespace eval unstak {
         metal1_via1_side_enc 0.010 \
         via1_space         0.220 \
         metal2_width       0.200 \
+        metal2_pitch       0.480 \
         metal2_space       0.210 \
         metal2_area        0.144 \
         metal2_via1_enc    0.050 \

@@ -51,31 +51,28 @@ proc unstak::strap_to_rail {x y rail} {
 
 # PINS
 #
-# A pin is a Metal1 pad over a contact or wire. It is widened in x to take
-# in the nearest vertical routing track, as far as its neighbours allow.
+# An input pin is a Metal1 pad over its gate contact. It is as tall as the
+# long side of a Via1 landing, so that a landing fits in either direction,
+# and as wide as two landings one Metal2 pitch apart, so that the router
+# finds access on two tracks. A pad that cannot get that wide inside its
+# neighbours stops the layout.
 
-proc unstak::nearest_track {x} {
-    set pitch [rule track_x]
-    return [expr {round($x / $pitch) * $pitch}]
+proc unstak::pin_height {} {
+    expr {[rule via1_size] + 2 * [rule metal1_via1_enc]}
 }
 
-# The pad is one contact high, so it is widened to the Metal1 minimum area
-# and then slid inside its limits.
-proc unstak::pin_pad {x y left_limit right_limit} {
+proc unstak::pin_width {} {
+    expr {[rule metal2_pitch] + [pin_height]}
+}
+
+# Pad from bottom up, centred on the contact at x as far as the limits
+# allow. Returns its left and right edges.
+proc unstak::pin_pad {x bottom left_limit right_limit} {
     set reach [contact_reach]
-    set track [nearest_track $x]
-    set via_reach [expr {[rule via1_size] / 2.0 + [rule metal1_via1_enc]}]
-    set left [expr {min($x - $reach, $track - $via_reach)}]
-    set right [expr {max($x + $reach, $track + $via_reach)}]
-    set height [rule cont_size]
-    set short [expr {[rule metal1_area] / $height - ($right - $left)}]
-    if {$short > 0} {
-        set left [expr {$left - $short / 2.0}]
-        set right [expr {$right + $short / 2.0}]
-    }
     set grid [rule grid]
-    set left [expr {floor($left / $grid + 1e-6) * $grid}]
-    set right [expr {ceil($right / $grid - 1e-6) * $grid}]
+    set half [expr {[pin_width] / 2.0}]
+    set left [expr {ceil(($x - $half) / $grid - 1e-6) * $grid}]
+    set right [expr {$left + ceil([pin_width] / $grid - 1e-6) * $grid}]
     if {$left < $left_limit} {
         set right [expr {$right + $left_limit - $left}]
         set left $left_limit
@@ -84,12 +81,10 @@ proc unstak::pin_pad {x y left_limit right_limit} {
         set left [expr {$left - ($right - $right_limit)}]
         set right $right_limit
     }
-    if {$left < $left_limit - 1e-6
-        || $left > min($x - $reach, $track - $via_reach) + 1e-6
-        || $right < max($x + $reach, $track + $via_reach) - 1e-6} {
-        error "pin pad at $x cannot cover its contact and track $track inside $left_limit .. $right_limit"
+    if {$left < $left_limit - 1e-6 || $left > $x - $reach + 1e-6 || $right < $x + $reach - 1e-6} {
+        error "pin pad at $x cannot cover its contact and two Metal2 tracks inside $left_limit .. $right_limit"
     }
-    paint_rect m1 $left [expr {$y - $height / 2.0}] $right [expr {$y + $height / 2.0}]
+    paint_rect m1 $left $bottom $right [expr {$bottom + [pin_height]}]
     return [list $left $right]
 }
 

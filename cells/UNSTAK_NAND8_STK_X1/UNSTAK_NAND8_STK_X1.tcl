@@ -15,7 +15,12 @@ namespace eval unstak {
     set low_y [expr {$nmos_bottom + $enclosed}]
     set high_y [expr {$nmos_top - $enclosed}]
     set gate_y [expr {$nmos_top + [rule polycont_diff_space] + [rule cont_size] / 2.0}]
-    set bus_y [expr {$gate_y + [rule cont_size] / 2.0 + [rule metal1_space] + [rule metal1_width] / 2.0}]
+    set pin_bottom [expr {$high_y + [rule metal1_width] / 2.0 + [rule metal1_space]}]
+    set pin_top [expr {$pin_bottom + [pin_height]}]
+    # The output bus keeps 0.2 um more than Metal1 space from the input pads.
+    # Their coupling to Y slows the falling edge, which must stay within the
+    # kit path's at the slow corner.
+    set bus_y [expr {$pin_top + [rule metal1_space] + 0.2 + [rule metal1_width] / 2.0}]
     set pmos_y [expr {$bus_y + [rule metal1_width] / 2.0 + [rule metal1_space] + [rule cont_size] / 2.0}]
     set pmos_bottom [expr {$pmos_y - $enclosed}]
     set pmos_top [expr {$pmos_y + $enclosed}]
@@ -69,7 +74,7 @@ namespace eval unstak {
     set index 2
     foreach input $inputs {
         set x [gate_contact $nmos $input $gate_y]
-        lassign [pin_pad $x $gate_y $left_limit [expr {$width - [rule metal1_space] / 2.0}]] left right
+        lassign [pin_pad $x $pin_bottom $left_limit [expr {$width - [rule metal1_space] / 2.0}]] left right
         set left_limit [expr {$right + [rule metal1_space]}]
         # Magic makes no port of a label on a contact, so the label sits at the
         # pad's edge.

@@ -1,0 +1,25 @@
+export DESIGN_NAME = unstak_bank
+export PLATFORM = ihp-sg13g2
+
+BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+UNSTAK_VIEWS ?= $(abspath $(BLOCK_DIR)/../build)
+
+export VERILOG_FILES = $(BLOCK_DIR)/unstak_bank.v
+export SDC_FILE = $(BLOCK_DIR)/unstak_bank.sdc
+
+# UNSTAK VIEWS
+# The platform adds only the corner lists to its Liberty, never ADDITIONAL_LIBS.
+export ADDITIONAL_LEFS = $(UNSTAK_VIEWS)/lef/UNSTAK_NAND8_STK_X1.lef
+export ADDITIONAL_TYP_LIBS = $(UNSTAK_VIEWS)/lib/unstak_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(UNSTAK_VIEWS)/lib/unstak_slow_1p08V_125C.lib
+export ADDITIONAL_GDS = $(UNSTAK_VIEWS)/extracted/UNSTAK_NAND8_STK_X1.gds
+
+# FLOORPLAN
+# The platform's power ring needs a core of about 100 um, 20 um inside the
+# die, so the die is larger than the cells need.
+export DIE_AREA = 0 0 140 140
+export CORE_AREA = 20 20 120 120
+export PLACE_DENSITY = 0.35
+
+# FINISH
+export USE_FILL = 1

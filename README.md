@@ -11,7 +11,7 @@ make         # the library views and their reports, then the sign-off
 make test    # the project's own tests, then the sign-off
 ```
 
-The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`) and `PYTHON_EXE` (a Python with the `klayout` module).
+The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`), `PYTHON_EXE` (a Python with the `klayout` module) and `FLOW_HOME` (the `flow` folder of the OpenROAD flow scripts).
 
 ## Tools
 
@@ -23,6 +23,8 @@ The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`) and `PYTHON
 | ngspice 45 | benches and characterisation with the kit's models |
 | Python with NumPy (`PYTHON_EXE`) | the field solution of the comb capacitor's cross-section |
 | KLayout (Python module) | measurement of the row template on the kit's GDS |
+| OpenROAD flow scripts (`FLOW_HOME`), with Yosys and OpenROAD | placement and routing of the comparator bank |
+| OpenSTA (`sta`) | timing of each comparator from our Liberty and the kit's |
 | tclsh with tcllib's tcltest | the project's own tests |
 
 `signoff run signoff/unstak.toml` prints a verdict as its last line. Only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason, and is still open.
@@ -33,6 +35,7 @@ The environment must give `PDK_ROOT` (a folder holding `ihp-sg13g2`) and `PYTHON
 |---|---|
 | `cells/CELL/` | schematic, symbol and layout script of each cell, with the cell's own subcircuits |
 | `layout/` | Magic Tcl procedures shared by the layout scripts |
+| `block/` | the comparator bank: RTL, flow configuration, constraints and timing script |
 | `tech/` | the template measurement and the template it writes |
 | `char/` | characterisation drivers, the shared ngspice layer and the design benches' drivers |
 | `benches/` | ngspice decks |

@@ -8,19 +8,19 @@ The worst arc is the input and output edge with the largest delay at an input sl
 
 | Cell | Worst arc | Delay (ps) | Slew (ps) |
 | --- | --- | ---: | ---: |
-| UNSTAK_NAND8_STK_X1 | H to Y, fall | 305.0 | 250.1 |
+| UNSTAK_NAND8_STK_X1 | H to Y, fall | 304.0 | 247.1 |
 | sg13g2_nand4_1 | D to Y, fall | 290.0 | 284.1 |
 
-max_capacitance of UNSTAK_NAND8_STK_X1: 255.4 fF.
+max_capacitance of UNSTAK_NAND8_STK_X1: 256.3 fF.
 
 ## slow_1p08V_125C
 
 | Cell | Worst arc | Delay (ps) | Slew (ps) |
 | --- | --- | ---: | ---: |
-| UNSTAK_NAND8_STK_X1 | H to Y, fall | 484.2 | 407.2 |
+| UNSTAK_NAND8_STK_X1 | H to Y, fall | 482.4 | 402.4 |
 | sg13g2_nand4_1 | D to Y, fall | 459.7 | 466.7 |
 
-max_capacitance of UNSTAK_NAND8_STK_X1: 253.8 fF.
+max_capacitance of UNSTAK_NAND8_STK_X1: 254.8 fF.
 
 ## Area
 
