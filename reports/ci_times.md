@@ -88,3 +88,22 @@ The stage holds, for each corner, one max_capacitance search of about 90 s on on
 ### Scaled to eleven cells
 
 This is an estimate, not a run. One 8-input cell costs 23 core-minutes at both corners. Taking every cell at that cost, eleven cells need about 250 core-minutes, or 32 minutes on 8 cores and 125 minutes on 2, before the clocked cells' setup, hold and pulse-width bisections. That is about three times the plan's 45 to 90 core-minutes, so the 2-core run would pass 60 minutes well before the library is complete. No point was cut for this issue, because CI with one characterised cell stays inside the budget on both core counts. The cut comes with the next characterised cells, in grid points stated in the Liberty header: five slews and four loads instead of seven by up to seven would take about 40% of the runs.
+
+## Routed comparator bank
+
+The runs below were made on 2026-12-20 from a fresh clone of commit cdefb6e, with an empty HOME, on the same 8-core machine.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` (`make -j8 test`) | 8 | 14 min 11 s |
+
+It ended with `336 passed, 0 failed` (one listed miss) and `SIGNOFF OPEN`, and left the clone as committed. Inside it, the flow took 2 min 13 s while the benches ran beside it.
+
+The stage was then run alone in the same clone, each time from an empty `build/block/bank`, with the flow's default of four threads.
+
+| Run | Cores | Wall time | Core time (user and system) |
+|---|---|---|---|
+| `make block` | 8 | 153 s | 312 s |
+| `taskset -c 0,1 make block` | 2 | 189 s | 285 s |
+
+The stage is one flow run of the two comparators through detailed route, fill and the final GDS, followed by OpenSTA at both corners in a few seconds. A later topology adds one comparator of about 60 instances to the same run, so the stage grows slowly with the cells. The `routed` check of the sign-off took 30 s in the CI run.
