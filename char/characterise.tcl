@@ -210,6 +210,11 @@ proc characterise::arc_commands {pin sense parameters vdd} {
         [format {meas tran level2 find v(y) at=%.6g} $end]
 }
 
+# One case of an arc session: its label, set-up and measurements.
+proc characterise::arc_run {label inputs pin state sense parameters vdd} {
+    list $label [case_setup $inputs $pin $state $parameters $vdd] [arc_commands $pin $sense $parameters $vdd]
+}
+
 proc characterise::arc_names {} {
     list delay1 slew1 delay2 slew2 supply1 supply2 input1 input2 \
         current0 current1 current2 level1 level2
@@ -312,8 +317,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         set runs {}
         set index 0
         foreach state $states {
-            lappend runs [list state$index [case_setup $inputs $pin $state $parameters $vdd] \
-                [arc_commands $pin $sense $parameters $vdd]]
+            lappend runs [arc_run state$index $inputs $pin $state $sense $parameters $vdd]
             incr index
         }
         lassign [session [file join $folder states] $deckText $corner $cell 0 $runs] results
@@ -338,8 +342,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
                 set parameters [case_parameters $slew $load]
                 set label $index/$slew/$load
                 lappend labels $label
-                lappend runs [list $label [case_setup $inputs $pin $state $parameters $vdd] \
-                    [arc_commands $pin $sense $parameters $vdd]]
+                lappend runs [arc_run $label $inputs $pin $state $sense $parameters $vdd]
             }
         }
         foreach point [list $judged [list [lindex $slews 0] [lindex $loads 0]] \
@@ -348,8 +351,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
             dict set parameters maxstep [format %.6g [expr {[dict get $parameters maxstep] / 2.0}]]
             set label $index/[join $point /]
             if {"$label/half" ni [lmap run $runs {lindex $run 0}]} {
-                lappend runs [list $label/half [case_setup $inputs $pin $state $parameters $vdd] \
-                    [arc_commands $pin $sense $parameters $vdd]]
+                lappend runs [arc_run $label/half $inputs $pin $state $sense $parameters $vdd]
                 lappend halves $label
             }
         }
@@ -636,7 +638,7 @@ proc characterise::main {arguments} {
     lassign $arguments command corner cell pin
     switch -- $command {
         pins {
-            puts [cells::function_pins [cells::get $corner function]]
+            puts [cells::function_pins [cells::get [lindex $arguments 1] function]]
         }
         max_capacitance {
             corners::get $corner

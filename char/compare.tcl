@@ -15,13 +15,7 @@ proc compare::kit_library {corner} {
 }
 
 proc compare::cell {path name} {
-    set library [liberty::parse [ngspice::read_file $path Liberty]]
-    foreach group [liberty::groups $library cell] {
-        if {[lindex $group 1] eq [list $name]} {
-            return $group
-        }
-    }
-    error "no cell $name in $path"
+    liberty::named [liberty::parse [ngspice::read_file $path Liberty]] cell $name
 }
 
 # Delay and slew of every arc and output edge at one point, as a list of
@@ -85,7 +79,7 @@ proc compare::report_text {corners} {
     foreach corner $corners {
         set ours [cell [file join build lib unstak_$corner.lib] $cell]
         set kit [cell [kit_library $corner] $kitCell]
-        set limit [liberty::attribute [lindex [lsearch -all -inline -index 1 [liberty::groups $ours pin] Y] 0] max_capacitance]
+        set limit [liberty::attribute [liberty::named $ours pin Y] max_capacitance]
         lappend out ""
         lappend out "## $corner"
         lappend out ""

@@ -417,6 +417,16 @@ proc liberty::groups {group type} {
     return $found
 }
 
+# The one group of a type whose argument is name.
+proc liberty::named {group type name} {
+    foreach found [groups $group $type] {
+        if {[lindex $found 1] eq [list $name]} {
+            return $found
+        }
+    }
+    error "no $type $name in [lindex $group 0] ([join [lindex $group 1] ,])"
+}
+
 proc liberty::attribute {group name} {
     foreach statement [lindex $group 2] {
         if {[lindex $statement 0] eq "attribute" && [lindex $statement 1] eq $name} {

@@ -12,15 +12,6 @@ proc verilog::expression {function} {
     string map {! ~ * & + |} $function
 }
 
-proc verilog::cell_group {library cell} {
-    foreach group [liberty::groups $library cell] {
-        if {[lindex $group 1] eq [list $cell]} {
-            return $group
-        }
-    }
-    error "no cell $cell in the Liberty"
-}
-
 # Module text of one cell from its Liberty group: the function as a
 # continuous assignment and one specify path per timing arc, with the rise
 # and fall delays of its tables at the stated point.
@@ -90,7 +81,7 @@ proc verilog::main {arguments} {
     set library [liberty::parse [ngspice::read_file $libraryPath Liberty]]
     set source [string range [file normalize $libraryPath] [string length $root/] end]
     set path [file join $root build verilog $cell.v]
-    ngspice::write_file $path [module [cell_group $library $cell] $source]\n
+    ngspice::write_file $path [module [liberty::named $library cell $cell] $source]\n
     puts "verilog: wrote $path"
 }
 

@@ -23,9 +23,9 @@ Every instance carries ``(* keep = 1 *)``. OpenROAD's ``link_design`` stops on `
 Result
 ------
 
-The clock period is 2.0 ns, with inputs and outputs constrained at 20% of it. The die is 140 by 140 um with a 100 um core, which the platform's power ring needs, so utilisation is low (26.7% at finish). The flow writes 121 instances besides fill, with 34 flip-flops.
+The clock period is 2.0 ns, with inputs and outputs constrained at 20% of it. The die is 140 by 140 um with a 100 um core, which the platform's power ring needs, so utilisation is low. In ``make block`` of the CI run of commit cb7f7af, the design area was 2,518 um2 at 27% utilisation, with 121 instances besides fill, 34 of them flip-flops.
 
-.. list-table:: ``reports/block_timing.csv`` (``make block``, ns)
+.. list-table:: ``reports/block_timing.csv`` (``make block`` in the CI run of commit cb7f7af, ns)
    :header-rows: 1
 
    * - Comparator

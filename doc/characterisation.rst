@@ -38,7 +38,7 @@ Measurements
 
 - Delays run between the 50% points and slews between 20% and 80%, as in the kit's Liberty.
 - The input is an ideal ramp whose 20 to 80% time is the index slew, so the full ramp lasts the slew over 0.6. Each case starts from the DC operating point with the input low, ramps it up, waits for the output to settle and ramps it down. An output more than 2% of the supply away from its rail at the end of either window stops the run.
-- The settling window is 2 ns plus 40 ps per fF of load. The largest time step is 0.25% of that window and at most 10 ps. Halving it at the judged point (0.0966 ns, 23.4 fF) and at the grid's fastest and slowest points may move no delay or slew by more than 0.5 ps. The largest move in ``make lib`` was 0.23 ps, at the fastest point of the slow corner.
+- The settling window is 2 ns plus 40 ps per fF of load. The largest time step is 0.25% of that window and at most 10 ps. Halving it at the judged point (0.0966 ns, 23.4 fF) and at the grid's fastest and slowest points may move no delay or slew by more than 0.5 ps. The largest move in ``make lib`` of the CI run of commit cb7f7af was 0.24 ps, at the fastest point of the slow corner.
 - Each arc takes the slowest side state that it allows. Every NAND8 input decides Y only with the other seven high, so the arcs carry no ``when``.
 - Internal energy is the supply's energy in the window of one input edge, less the leakage over the window and, on a rising output, less the load's C V². It is written in pJ in the kit's ``rise_power`` and ``fall_power`` tables.
 - Pin capacitance is the charge that the input source delivers over its swing at the judged point, on each edge, with the output switching.
@@ -51,7 +51,7 @@ The slews are the kit's seven index points, 0.0186 to 2.5074 ns. The loads are t
 
 ``max_capacitance`` follows the plan's stack rule. It is the load where the cell's worst delay of either edge passes twice the worst delay of the kit path of the same function, at an input slew of 0.0966 ns. For UNSTAK_NAND8_STK_X1 the kit path is two sg13g2_nand4_1 into sg13g2_or2_1, from the kit's SPICE netlists, simulated in the same deck. The search brackets the load between 1 and 300 fF, narrows the bracket by regula falsi with the Illinois step to 1 fF, rounds down to 0.1 fF, and simulates every pin once more at the result.
 
-.. list-table:: UNSTAK_NAND8_STK_X1 (``make lib``)
+.. list-table:: UNSTAK_NAND8_STK_X1 (``make lib`` in the CI run of commit cb7f7af)
    :header-rows: 1
 
    * - Corner
@@ -67,7 +67,7 @@ The slews are the kit's seven index points, 0.0186 to 2.5074 ns. The loads are t
      - 1, 23.4, 39, 64.8, 108, 180, 254.8
      - 482.4 ps (H) against 488.2 ps (D)
 
-The extracted cell therefore still meets the sizing rule of the static stacks at 23.4 fF, by 1.7% at typical and 1.2% at slow. Tests stk-design-1.1 and 1.2 hold it to that. The ratio to the kit path rises slowly with the load (1.24 at 1 fF, 2.07 at 300 fF at typical), so ``max_capacitance`` moves by several fF for a 0.1% change in either delay.
+The extracted cell therefore still meets the sizing rule of the static stacks at 23.4 fF, by 1.7% at typical and 1.2% at slow. Tests stk-design-1.1 and 1.2 hold it to that. The ratio to the kit path rises slowly with the load (1.23 at 1 fF and 2.06 at 300 fF at typical, in the search that ``make lib`` ran in the CI run of commit cb7f7af), so ``max_capacitance`` moves by several fF for a 0.1% change in either delay.
 
 Against the kit's own sg13g2_nand4_1 at the same point, from the kit's Liberty, the worst arc is slower by about 5% at both corners, with a faster output slew (``reports/liberty_nand8_stk_x1.md``).
 

@@ -206,22 +206,11 @@ proc simTest::value_at {times values time} {
 proc simTest::cell_group {} {
     variable library
     variable cell
-    set text [ngspice::read_file $library "typical Liberty"]
-    foreach group [liberty::groups [liberty::parse $text] cell] {
-        if {[lindex $group 1] eq [list $cell]} {
-            return $group
-        }
-    }
-    error "no $cell in $library"
+    liberty::named [liberty::parse [ngspice::read_file $library "typical Liberty"]] cell $cell
 }
 
 proc simTest::pin_group {cellGroup name} {
-    foreach pin [liberty::groups $cellGroup pin] {
-        if {[lindex $pin 1] eq [list $name]} {
-            return $pin
-        }
-    }
-    error "no pin $name"
+    liberty::named $cellGroup pin $name
 }
 
 proc simTest::table {cellGroup kind related name} {

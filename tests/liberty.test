@@ -108,6 +108,15 @@ test liberty-3.8 {a missing attribute fails} -body {
     liberty::attribute [libertyTest::parse_case liberty_nand2.lib] nom_voltage
 } -returnCodes error -result {no nom_voltage in library (small)}
 
+test liberty-3.10 {a group is found by its type and name} -body {
+    set cell [liberty::named [libertyTest::parse_case liberty_nand2.lib] cell UNSTAK_TEST_NAND2]
+    lindex [liberty::named $cell pin B] 1
+} -result B
+
+test liberty-3.11 {a group that is not there fails} -body {
+    liberty::named [libertyTest::parse_case liberty_nand2.lib] cell UNSTAK_NOKIT_X1
+} -returnCodes error -result {no cell UNSTAK_NOKIT_X1 in library (small)}
+
 test liberty-3.9 {text after the library fails} -body {
     liberty::parse "library (x) { }\narea : 1;"
 } -returnCodes error -result {cannot read Liberty: the text is not one group}
