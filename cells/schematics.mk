@@ -30,11 +30,17 @@ $(foreach cell,$(CELLS),$(eval \
   $(BUILD)/lvs/$(cell).spice $(BUILD)/sch/$(cell).spice: \
     $(wildcard cells/$(cell)/*.sch cells/$(cell)/*.sym)))
 
-.PHONY: netlists sizing
+.PHONY: netlists sizing sizing-stk sizing-dft
 
 netlists: $(foreach cell,$(CELLS),$(BUILD)/lvs/$(cell).spice $(BUILD)/sch/$(cell).spice)
 
 # PRE-LAYOUT SIZING
 
-sizing: $(BUILD)/sch/UNSTAK_NAND8_STK_X1.spice
+# The two benches are separate targets so that make -j runs them side by side.
+sizing: sizing-stk sizing-dft
+
+sizing-stk: $(BUILD)/sch/UNSTAK_NAND8_STK_X1.spice
 	tclsh char/sizing.tcl
+
+sizing-dft: $(BUILD)/sch/UNSTAK_OR8_DFT_X1.spice
+	tclsh char/dft_sizing.tcl

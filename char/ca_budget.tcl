@@ -1239,8 +1239,6 @@ proc cabudget::job {name} {
 # child processes, at most limit at a time
 proc cabudget::run_jobs {names limit} {
     variable script
-    variable jobState
-    variable jobDone
     set queue $names
     set running 0
     set times {}
@@ -1249,21 +1247,18 @@ proc cabudget::run_jobs {names limit} {
         while {$running < $limit && [llength $queue]} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set pipe [open |[list [info nameofexecutable] $script job $name 2>@1] r]
-            fconfigure $pipe -blocking 0
-            set jobState($pipe) [list $name [clock milliseconds] ""]
-            fileevent $pipe readable [list cabudget::job_output $pipe]
+            ngspice::job_start $name [list [info nameofexecutable] $script job $name]
             incr running
         }
-        vwait cabudget::jobDone
-        foreach {name failed output elapsed} $jobDone {
+        vwait ngspice::jobDone
+        foreach {name failed output elapsed} $ngspice::jobDone {
             incr running -1
             dict set times $name [expr {$elapsed / 1000.0}]
             if {$failed} {
                 lappend failures "$name: [string trim $output]"
             }
         }
-        set jobDone {}
+        set ngspice::jobDone {}
     }
     if {[llength $failures]} {
         error "jobs failed:\n[join $failures \n]"
@@ -1271,23 +1266,6 @@ proc cabudget::run_jobs {names limit} {
     return $times
 }
 
-proc cabudget::job_output {pipe} {
-    variable jobState
-    variable jobDone
-    lassign $jobState($pipe) name start output
-    append output [read $pipe]
-    if {![eof $pipe]} {
-        set jobState($pipe) [list $name $start $output]
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set failed [catch {close $pipe} message]
-    if {$failed && $output eq ""} {
-        set output $message
-    }
-    unset jobState($pipe)
-    lappend jobDone $name $failed $output [expr {[clock milliseconds] - $start}]
-}
 
 # RESULT FILE
 

@@ -1,6 +1,8 @@
 package require Tcl 8.6
 
 namespace eval ngspice {
+    variable jobState
+    variable jobDone {}
     variable number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
@@ -303,4 +305,35 @@ proc ngspice::version {log} {
         return "ngspice-$version"
     }
     return ngspice
+}
+
+# PARALLEL JOBS
+
+# Collects the output of one job pipe and, at its end, appends name, failure,
+# output and milliseconds to jobDone, which the caller waits on.
+proc ngspice::job_output {pipe} {
+    variable jobState
+    variable jobDone
+    lassign $jobState($pipe) name start output
+    append output [read $pipe]
+    if {![eof $pipe]} {
+        set jobState($pipe) [list $name $start $output]
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe} message]
+    if {$failed && $output eq ""} {
+        set output $message
+    }
+    unset jobState($pipe)
+    lappend jobDone $name $failed $output [expr {[clock milliseconds] - $start}]
+}
+
+# Starts one job pipe whose output goes to job_output.
+proc ngspice::job_start {name command} {
+    variable jobState
+    set pipe [open |[concat $command [list 2>@1]] r]
+    fconfigure $pipe -blocking 0
+    set jobState($pipe) [list $name [clock milliseconds] ""]
+    fileevent $pipe readable [list ngspice::job_output $pipe]
 }

@@ -135,3 +135,28 @@ The window, pulse and sizing work on UNSTAK_NAND8_CA_X1 found three more cases. 
      - high
      - The budget shares each branch's threshold sensitivity between switch and follower in proportion to L over W, and sets its margins against closed-loop switching points found by bisection on the comb value in the whole cell.
      - ``make ca-budget``: the hand and Monte Carlo sigmas, compared at the drawn point (own test ca-design-3.1).
+
+Circuit design of the domino cell
+---------------------------------
+
+The sizing and minimum-frequency work on UNSTAK_OR8_DFT_X1 found two more cases, recorded in the UNSTAK_OR8_DFT_X1 circuit and layout note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With a 2 um output PMOS the inverter switches high, and a keeper of W 0.3 um and L 1.0 um (K = 0.023) lets Y rise at ss with 0.403 V on all eight inputs, while the kit path it replaces holds to 0.419 V.
+     - medium
+     - The keeper is the weakest of four lengths whose all-eight level at ss reaches the kit path's. That is L 0.5 um (K = 0.046), which holds to 0.439 V.
+     - ``make sizing`` (``char/dft_sizing.tcl``), which stops without a report if the schematic's keeper is not the chosen one, and own test dft-second-1.1, a second simulation of both levels.
+   * - D2
+     - With the keeper removed, the node still holds through a whole evaluate phase at f_min (it droops 184 mV of the 557 mV that trip the output at tt), so ``fmin_or8_dft_x1`` alone does not show that the keeper works.
+     - low
+     - None in the circuit. Equation 38 gives the time that leakage alone needs to trip the output, and the evaluate phase at f_min is half of it. The row at a tenth of f_min is the one that needs the keeper.
+     - ``below_fmin_or8_dft_x1`` in ``signoff run``, and own test dft-fmin-7.4, which fails that row on a copy of the netlist without the keeper.
