@@ -54,7 +54,7 @@ Every device is ``sg13_lv_nmos`` or ``sg13_lv_pmos``.
      - 1
      - Y, dyn, VSS
 
-The output PMOS is wide because the evaluate edge (Y rising) is the one that matters. The output NMOS only sets the precharge edge, and a narrow one keeps the inverter's switching point low enough for the keeper to hold a useful noise margin. The footer is shared by all inputs and only one input has to discharge ``dyn``, so it is about three input widths.
+The output PMOS is wide because the evaluate edge (Y rising) is the one that matters. The output NMOS only sets the precharge edge. A narrow one puts the inverter's switching point high, so Y starts to rise early as ``dyn`` falls, and the keeper is sized to win back the noise margin that this costs. The footer is shared by all inputs and only one input has to discharge ``dyn``, so it is about three input widths.
 
 Keeper
 ------

@@ -107,3 +107,26 @@ The stage was then run alone in the same clone, each time from an empty `build/b
 | `taskset -c 0,1 make block` | 2 | 189 s | 285 s |
 
 The stage is one flow run of the two comparators through detailed route, fill and the final GDS, followed by OpenSTA at both corners in a few seconds. A later topology adds one comparator of about 60 instances to the same run, so the stage grows slowly with the cells. The `routed` check of the sign-off took 30 s in the CI run.
+
+## Footed domino cell
+
+The run below was made on 2026-12-20 from a fresh clone of commit 6ff2284, with an empty HOME, on the same 8-core machine.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` (`make -j8 test`) | 8 | 14 min 23 s |
+
+It ended with `467 passed, 0 failed` (one listed miss). The sign-off ended in FAIL only because the pending row for the cell's `routed` item named the cell instead of the item `uses/UNSTAK_OR8_DFT_X1`. With the row renamed, `signoff run` in the same clone ended with `SIGNOFF OPEN` and the clone was left as committed.
+
+The new stages, as printed inside that run:
+
+| Stage | Wall time |
+|---|---|
+| layout, LEF and extraction of the cell | under 5 s |
+| domino sizing bench (`make sizing-dft`, two ngspice sessions at a time) | 124 s |
+| `fmin_or8_dft_x1` in the `spec` check (both corners) | within the check's 24 s |
+| the two layout faults in the `faults` check | 6 s |
+
+Run alone afterwards in the same clone, the new test files took 21.3 s (`tests/dft_fmin.test`), 5.4 s (`tests/dft_sizing.test`) and 19.4 s (`tests/dft_second.test`), most of it in their ngspice runs.
+
+The sizing bench runs beside the stack cell's sizing bench (about 150 s on one core), so it does not lengthen the 8-core run. Its longest sessions are the delays at half the time step, 32 s at tt and 36 s at ss. With drc, abutment, lvs, pex, lef and original on a second drawn cell, the drawn checks took 12 to 21 s each, against 13 to 14 s for one cell.
