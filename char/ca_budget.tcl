@@ -1,5 +1,6 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] corners.tcl]
 source [file join [file dirname [file normalize [info script]]] ca_window.tcl]
 source [file join [file dirname [file normalize [info script]]] comb.tcl]
@@ -129,80 +130,25 @@ proc cabudget::device_sigma {mismatch size} {
 
 # NETLIST
 
-
-proc cabudget::subcircuits {text} {
-    set subcircuits {}
-    set current {}
-    foreach line [ngspice::logical_lines $text] {
-        set fields [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $fields 0]]
-        if {$keyword eq ".subckt"} {
-            set current [string tolower [lindex $fields 1]]
-            dict set subcircuits $current {}
-        } elseif {$keyword eq ".ends"} {
-            set current {}
-        } elseif {$current ne "" && [string index $keyword 0] ne "."} {
-            dict lappend subcircuits $current $line
-        }
-    }
-    return $subcircuits
-}
-
-proc cabudget::element_line {text name} {
-    set matches {}
-    dict for {subcircuit lines} [subcircuits $text] {
-        foreach line $lines {
-            if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $name]} {
-                lappend matches $line
-            }
-        }
-    }
-    if {[llength $matches] == 0} {
-        error "device $name not found in the netlist"
-    }
-    if {[llength $matches] > 1} {
-        error "device $name appears [llength $matches] times in the netlist"
-    }
-    lindex $matches 0
-}
-
-# nodes, model and parameters
-proc cabudget::instance_fields {line} {
-    set fields [regexp -all -inline {\S+} $line]
-    set positional {}
-    set parameters {}
-    foreach field $fields {
-        if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
-            dict set parameters [string tolower $key] $value
-        } elseif {[dict size $parameters]} {
-            error "cannot parse instance line: $line"
-        } else {
-            lappend positional $field
-        }
-    }
-    if {[llength $positional] < 3} {
-        error "cannot parse instance line: $line"
-    }
-    list [lrange $positional 1 end-1] [lindex $positional end] $parameters
-}
-
+# Sizes of a kit transistor for which the mismatch parameters are known.
 proc cabudget::mos_size {line} {
-    set name [lindex [regexp -all -inline {\S+} $line] 0]
-    lassign [instance_fields $line] nodes model parameters
-    device_type $model
-    set size [dict create model $model]
-    foreach key {w l ng m} {
-        if {![dict exists $parameters $key]} {
-            error "device $name has no $key"
-        }
-        set text [dict get $parameters $key]
-        if {[catch {ngspice::value $text} value] || $value <= 0} {
-            error "cannot parse $key of device $name: $text"
-        }
-        dict set size $key $value
-    }
+    set size [netlist::mos_size $line]
+    device_type [dict get $size model]
     return $size
 }
+
+proc cabudget::flat_devices {text top} {
+    set devices [netlist::flat_devices $text $top]
+    foreach device $devices {
+        device_type [dict get [lindex $device 1] model]
+    }
+    return $devices
+}
+
+
+
+
+
 
 # value times m
 proc cabudget::capacitor_value {line} {
@@ -229,91 +175,23 @@ proc cabudget::capacitor_value {line} {
 proc cabudget::read_sizes {text names comb} {
     set sizes {}
     foreach name $names {
-        dict set sizes $name [mos_size [element_line $text $name]]
+        dict set sizes $name [mos_size [netlist::element_line $text $name]]
     }
-    dict set sizes $comb [capacitor_value [element_line $text $comb]]
+    dict set sizes $comb [capacitor_value [netlist::element_line $text $comb]]
     return $sizes
 }
 
-# transistors of the top cell with their paths
-proc cabudget::flat_devices {text top} {
-    set subcircuits [subcircuits $text]
-    if {![dict exists $subcircuits [string tolower $top]]} {
-        error "subcircuit $top not found in the netlist"
-    }
-    flatten $subcircuits [string tolower $top] {} 0
-}
 
-proc cabudget::flatten {subcircuits name path depth} {
-    if {$depth > 8} {
-        error "subcircuits nest too deep at $path"
-    }
-    set devices {}
-    foreach line [dict get $subcircuits $name] {
-        set instance [lindex [regexp -all -inline {\S+} $line] 0]
-        set kind [string tolower [string index $instance 0]]
-        if {$kind eq "c" || $kind eq "r" || $kind eq "v"} {
-            continue
-        }
-        if {$kind ne "x"} {
-            error "unexpected element in $name: $line"
-        }
-        lassign [instance_fields $line] nodes model parameters
-        set lower [string tolower $model]
-        if {[dict exists $subcircuits $lower]} {
-            lappend devices {*}[flatten $subcircuits $lower $path$instance. [expr {$depth + 1}]]
-        } else {
-            lappend devices [list $path$instance [mos_size $line]]
-        }
-    }
-    return $devices
-}
 
 # NETLIST COPIES
 
-# Only one raw line is rewritten, so a continued device line is refused.
-proc cabudget::raw_line_index {lines name} {
-    set found {}
-    set index 0
-    foreach line $lines {
-        if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $name]} {
-            lappend found $index
-        }
-        incr index
-    }
-    if {[llength $found] == 0} {
-        error "device $name not found in the netlist"
-    }
-    if {[llength $found] > 1} {
-        error "device $name appears [llength $found] times in the netlist"
-    }
-    set index [lindex $found 0]
-    if {[string index [string trimleft [lindex $lines [expr {$index + 1}]]] 0] eq "+"} {
-        error "device $name continues over several lines and cannot be rewritten"
-    }
-    return $index
-}
 
-proc cabudget::resize {text name size} {
-    set lines [split $text \n]
-    set index [raw_line_index $lines $name]
-    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
-    foreach key {w l ng m} {
-        set position [lsearch -regexp -nocase $fields "^$key="]
-        if {$position < 0} {
-            error "device $name has no $key"
-        }
-        lset fields $position $key=[format %.6g [dict get $size $key]]
-    }
-    lset lines $index [join $fields]
-    join $lines \n
-}
 
 # The comb value becomes the deck parameter ccomb, so that one copy serves
 # every value of C; m is set to 1 because ccomb is the value per branch.
 proc cabudget::comb_parameter {text name} {
     set lines [split $text \n]
-    set index [raw_line_index $lines $name]
+    set index [netlist::raw_line_index $lines $name]
     set fields [regexp -all -inline {\S+} [lindex $lines $index]]
     capacitor_value [lindex $lines $index]
     lset fields 3 "{ccomb}"
@@ -331,7 +209,7 @@ proc cabudget::comb_parameter {text name} {
 # raises the threshold of an NMOS.
 proc cabudget::add_gate_step {text name source offset} {
     set lines [split $text \n]
-    set index [raw_line_index $lines $name]
+    set index [netlist::raw_line_index $lines $name]
     set fields [regexp -all -inline {\S+} [lindex $lines $index]]
     set gate [lindex $fields 2]
     set stepped ${gate}_[string tolower $source]
@@ -1009,7 +887,7 @@ proc cabudget::point_sizes {sizes scale} {
 proc cabudget::point_text {text sizes} {
     variable scaled
     foreach name $scaled {
-        set text [resize $text $name [dict get $sizes $name]]
+        set text [netlist::resize $text $name [dict get $sizes $name]]
     }
     return $text
 }
@@ -1080,11 +958,7 @@ proc cabudget::write_result {name result} {
 }
 
 proc cabudget::read_result {name} {
-    set text [string trim [ngspice::read_file [result_path $name] "result of job $name"]]
-    if {[catch {dict size $text}]} {
-        error "result of job $name is not a dict"
-    }
-    return $text
+    ngspice::read_result [result_path $name] $name
 }
 
 # inputs of every job
@@ -1236,35 +1110,6 @@ proc cabudget::job {name} {
     write_result $name $result
 }
 
-# child processes, at most limit at a time
-proc cabudget::run_jobs {names limit} {
-    variable script
-    set queue $names
-    set running 0
-    set times {}
-    set failures {}
-    while {[llength $queue] || $running} {
-        while {$running < $limit && [llength $queue]} {
-            set name [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            ngspice::job_start $name [list [info nameofexecutable] $script job $name]
-            incr running
-        }
-        vwait ngspice::jobDone
-        foreach {name failed output elapsed} $ngspice::jobDone {
-            incr running -1
-            dict set times $name [expr {$elapsed / 1000.0}]
-            if {$failed} {
-                lappend failures "$name: [string trim $output]"
-            }
-        }
-        set ngspice::jobDone {}
-    }
-    if {[llength $failures]} {
-        error "jobs failed:\n[join $failures \n]"
-    }
-    return $times
-}
 
 
 # RESULT FILE
@@ -1910,6 +1755,7 @@ proc cabudget::assemble {} {
 }
 
 proc cabudget::main {arguments} {
+    variable script
     variable run
     variable report
     variable summary
@@ -1936,13 +1782,18 @@ proc cabudget::main {arguments} {
 
     # The Monte Carlo centres its DC sweep on the nominal switching point, so
     # the levels at tt run first. The longest jobs start first.
-    set times [run_jobs [list levels_$corner] 1]
+    set command [list [info nameofexecutable] $script job]
+    set times [ngspice::run_jobs [list levels_$corner {}] 1 $command]
     set names mc
     for {set index [llength $sweepScales]} {$index >= 1} {incr index -1} {
         lappend names point_$index
     }
     lappend names drawn mc_nominal steps levels_$infoCorner
-    set times [dict merge $times [run_jobs $names $parallel]]
+    set jobs {}
+    foreach name $names {
+        lappend jobs $name {}
+    }
+    set times [dict merge $times [ngspice::run_jobs $jobs $parallel $command]]
 
     set data [assemble]
     ngspice::write_file $report [report_text $data]

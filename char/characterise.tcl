@@ -1,6 +1,7 @@
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here ngspice.tcl]
+source [file join $here netlist.tcl]
 source [file join $here corners.tcl]
 source [file join $here cells.tcl]
 
@@ -44,12 +45,10 @@ proc characterise::folder {corner cell args} {
 proc characterise::ports {cell} {
     set path [netlist $cell]
     set text [ngspice::read_file $path "extracted netlist of $cell"]
-    foreach line [ngspice::logical_lines $text] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
-            return [split [regsub -all {\s+} [string trim $ports] " "] " "]
-        }
+    if {[catch {netlist::ports $text $cell} ports]} {
+        error "$ports in $path"
     }
-    error "no subcircuit $cell in $path"
+    return $ports
 }
 
 # Input pins in port order. They must be exactly the pins of the function.

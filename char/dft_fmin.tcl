@@ -1,5 +1,6 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] ca_fmin.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval dftfmin {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -48,18 +49,13 @@ proc dftfmin::supply {} {
 proc dftfmin::check_ports {netlist} {
     variable cell
     variable ports
-    foreach line [ngspice::logical_lines [ngspice::read_file $netlist netlist]] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]
-            && [string equal -nocase [lindex $words 1] $cell]} {
-            set found [lrange $words 2 end]
-            if {[string toupper $found] ne $ports} {
-                error "$cell in $netlist has the ports {$found}, not {$ports}"
-            }
-            return
-        }
+    set text [ngspice::read_file $netlist netlist]
+    if {[catch {netlist::ports $text $cell} found]} {
+        error "$cell is not defined in $netlist"
     }
-    error "$cell is not defined in $netlist"
+    if {[string toupper $found] ne $ports} {
+        error "$cell in $netlist has the ports {$found}, not {$ports}"
+    }
 }
 
 # SESSIONS

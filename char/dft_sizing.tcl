@@ -1,6 +1,7 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] corners.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval dftsizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -53,37 +54,17 @@ proc dftsizing::kit_netlist {} {
 
 # NETLIST
 
-# sizes in metres by instance name
+# sizes in metres by device name, without the element letter
 proc dftsizing::devices {text} {
+    variable cell
     set devices {}
-    foreach line [ngspice::logical_lines $text] {
-        if {![regexp {^[XxMm]} $line]} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 6} {
-            error "cannot parse device line: $line"
-        }
-        set name [string range [lindex $fields 0] 1 end]
-        set device [dict create nodes [lrange $fields 1 4] model [lindex $fields 5] ng 1 m 1]
-        foreach field [lrange $fields 6 end] {
-            if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
-                error "cannot parse device line: $line"
-            }
-            set key [string tolower $key]
-            if {$key in {w l ng m}} {
-                dict set device $key [ngspice::value $value]
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $device $key]} {
-                error "device $name has no $key: $line"
-            }
-        }
+    foreach device [netlist::flat_devices $text $cell] {
+        lassign $device path size
+        set name [string range $path 1 end]
         if {[dict exists $devices $name]} {
             error "device $name appears twice in the netlist"
         }
-        dict set devices $name $device
+        dict set devices $name $size
     }
     return $devices
 }
@@ -506,25 +487,6 @@ proc dftsizing::job_list {} {
     return $jobs
 }
 
-# first job ready to start at a corner that is not busy
-proc dftsizing::next_job {jobs started finished {busy {}}} {
-    foreach {name prerequisites} $jobs {
-        if {$name in $started || [lindex [split $name /] 0] in $busy} {
-            continue
-        }
-        set ready 1
-        foreach prerequisite $prerequisites {
-            if {$prerequisite ni $finished} {
-                set ready 0
-                break
-            }
-        }
-        if {$ready} {
-            return $name
-        }
-    }
-    return {}
-}
 
 proc dftsizing::result_path {name} {
     variable run
@@ -532,11 +494,7 @@ proc dftsizing::result_path {name} {
 }
 
 proc dftsizing::read_result {name} {
-    set text [string trim [ngspice::read_file [result_path $name] "result of job $name"]]
-    if {[catch {dict size $text}]} {
-        error "result of job $name is not a dict"
-    }
-    return $text
+    ngspice::read_result [result_path $name] $name
 }
 
 proc dftsizing::job_corner {name} {
@@ -620,59 +578,6 @@ proc dftsizing::job {name} {
         default {error "unknown job $name"}
     }
     ngspice::write_file [result_path $name] $result\n
-}
-
-# Each job is a child process that runs its ngspice sessions one after
-# another, and only jobs of different corners run side by side. A failure
-# lets the running jobs finish and starts no more.
-proc dftsizing::run_jobs {jobs limit} {
-    variable script
-    set started {}
-    set finished {}
-    set failures {}
-    set times {}
-    set busy {}
-    set running 0
-    while 1 {
-        while {![llength $failures] && $running < $limit} {
-            set name [next_job $jobs $started $finished $busy]
-            if {$name eq ""} {
-                break
-            }
-            lappend busy [lindex [split $name /] 0]
-            ngspice::job_start $name [list [info nameofexecutable] $script job $name]
-            lappend started $name
-            incr running
-        }
-        if {$running == 0} {
-            break
-        }
-        vwait ngspice::jobDone
-        foreach {name failed output elapsed} $ngspice::jobDone {
-            incr running -1
-            set busy [lsearch -all -inline -exact -not $busy [lindex [split $name /] 0]]
-            dict set times $name [expr {$elapsed / 1000.0}]
-            if {$failed} {
-                lappend failures "$name: [string trim $output]"
-            } else {
-                lappend finished $name
-            }
-        }
-        set ngspice::jobDone {}
-    }
-    if {[llength $failures]} {
-        error "jobs failed:\n[join $failures \n]"
-    }
-    set waiting {}
-    foreach {name prerequisites} $jobs {
-        if {$name ni $finished} {
-            lappend waiting $name
-        }
-    }
-    if {[llength $waiting]} {
-        error "jobs never started: [join $waiting]"
-    }
-    return $times
 }
 
 
@@ -968,6 +873,7 @@ proc dftsizing::report_text {data} {
 # MAIN
 
 proc dftsizing::main {arguments} {
+    variable script
     variable netlist
     variable run
     variable report
@@ -996,7 +902,7 @@ proc dftsizing::main {arguments} {
 
     file delete -force $run
     file mkdir $run
-    set times [run_jobs [job_list] $parallel]
+    set times [ngspice::run_jobs [job_list] $parallel [list [info nameofexecutable] $script job]]
     set data [assemble $devices $mobilities]
     check_keeper $keeper $keeperWidth [dict get $data chosen]
     ngspice::write_file $report [report_text $data]

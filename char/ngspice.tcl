@@ -307,6 +307,15 @@ proc ngspice::version {log} {
     return ngspice
 }
 
+# Result file of one job: a Tcl dict.
+proc ngspice::read_result {path name} {
+    set text [string trim [read_file $path "result of job $name"]]
+    if {[catch {dict size $text}]} {
+        error "result of job $name is not a dict"
+    }
+    return $text
+}
+
 # PARALLEL JOBS
 
 # Collects the output of one job pipe and, at its end, appends name, failure,
@@ -336,4 +345,78 @@ proc ngspice::job_start {name command} {
     fconfigure $pipe -blocking 0
     set jobState($pipe) [list $name [clock milliseconds] ""]
     fileevent $pipe readable [list ngspice::job_output $pipe]
+}
+
+# First job whose prerequisites have finished and whose group (the part of
+# its name before the first slash) has no job running.
+proc ngspice::next_job {jobs started finished {busy {}}} {
+    foreach {name prerequisites} $jobs {
+        if {$name in $started || [lindex [split $name /] 0] in $busy} {
+            continue
+        }
+        set ready 1
+        foreach prerequisite $prerequisites {
+            if {$prerequisite ni $finished} {
+                set ready 0
+                break
+            }
+        }
+        if {$ready} {
+            return $name
+        }
+    }
+    return {}
+}
+
+# Runs jobs, a list of names and their prerequisites, as child processes of
+# command followed by the job name, at most limit at a time. Jobs of one group
+# run one after another. A failure lets the running jobs finish and starts no
+# more. Returns the seconds of every job.
+proc ngspice::run_jobs {jobs limit command} {
+    set started {}
+    set finished {}
+    set failures {}
+    set times {}
+    set busy {}
+    set running 0
+    while 1 {
+        while {![llength $failures] && $running < $limit} {
+            set name [next_job $jobs $started $finished $busy]
+            if {$name eq ""} {
+                break
+            }
+            lappend busy [lindex [split $name /] 0]
+            job_start $name [concat $command [list $name]]
+            lappend started $name
+            incr running
+        }
+        if {$running == 0} {
+            break
+        }
+        vwait ::ngspice::jobDone
+        foreach {name failed output elapsed} $::ngspice::jobDone {
+            incr running -1
+            set busy [lsearch -all -inline -exact -not $busy [lindex [split $name /] 0]]
+            dict set times $name [expr {$elapsed / 1000.0}]
+            if {$failed} {
+                lappend failures "$name: [string trim $output]"
+            } else {
+                lappend finished $name
+            }
+        }
+        set ::ngspice::jobDone {}
+    }
+    if {[llength $failures]} {
+        error "jobs failed:\n[join $failures \n]"
+    }
+    set waiting {}
+    foreach {name prerequisites} $jobs {
+        if {$name ni $finished} {
+            lappend waiting $name
+        }
+    }
+    if {[llength $waiting]} {
+        error "jobs never started: [join $waiting]"
+    }
+    return $times
 }

@@ -115,19 +115,19 @@ test ca_budget-1.6 {a model without mismatch parameters fails} -body {
 # NETLIST SIZES
 
 test ca_budget-2.1 {sizes in u} -body {
-    caBudgetTest::size_list [cabudget::mos_size [cabudget::element_line [caBudgetTest::sizes] Xfollower]]
+    caBudgetTest::size_list [cabudget::mos_size [netlist::element_line [caBudgetTest::sizes] Xfollower]]
 } -result {sg13_lv_nmos 2e-06 1.3e-07 2 1}
 
 test ca_budget-2.2 {sizes in n with m} -body {
-    caBudgetTest::size_list [cabudget::mos_size [cabudget::element_line [caBudgetTest::sizes] Xsense_n]]
+    caBudgetTest::size_list [cabudget::mos_size [netlist::element_line [caBudgetTest::sizes] Xsense_n]]
 } -result {sg13_lv_nmos 5e-07 2.6e-07 1 2}
 
 test ca_budget-2.3 {sizes in plain metres} -body {
-    caBudgetTest::size_list [cabudget::mos_size [cabudget::element_line [caBudgetTest::sizes] Xsense_p]]
+    caBudgetTest::size_list [cabudget::mos_size [netlist::element_line [caBudgetTest::sizes] Xsense_p]]
 } -result {sg13_lv_pmos 6e-07 1.3e-07 1 1}
 
 test ca_budget-2.4 {a device line continued on the next line is read whole} -body {
-    caBudgetTest::size_list [cabudget::mos_size [cabudget::element_line [caBudgetTest::sizes] Xlong]]
+    caBudgetTest::size_list [cabudget::mos_size [netlist::element_line [caBudgetTest::sizes] Xlong]]
 } -result {sg13_lv_nmos 3e-07 2e-06 1 1}
 
 test ca_budget-2.5 {a missing device fails} -body {
@@ -135,15 +135,15 @@ test ca_budget-2.5 {a missing device fails} -body {
 } -returnCodes error -result {device Xkeeper not found in the netlist}
 
 test ca_budget-2.6 {a garbled size fails} -body {
-    cabudget::mos_size [cabudget::element_line [caBudgetTest::sizes] Xbad]
+    cabudget::mos_size [netlist::element_line [caBudgetTest::sizes] Xbad]
 } -returnCodes error -result {cannot parse w of device Xbad: 0.3q}
 
 test ca_budget-2.7 {a device without a length fails} -body {
-    cabudget::mos_size [cabudget::element_line [caBudgetTest::sizes] Xshort]
+    cabudget::mos_size [netlist::element_line [caBudgetTest::sizes] Xshort]
 } -returnCodes error -result {device Xshort has no l}
 
 test ca_budget-2.8 {a device name found in two subcircuits fails} -body {
-    cabudget::element_line [caBudgetTest::sizes] Xtwin
+    netlist::element_line [caBudgetTest::sizes] Xtwin
 } -returnCodes error -result {device Xtwin appears 2 times in the netlist}
 
 test ca_budget-2.9 {the comb value includes its m} -body {
@@ -170,7 +170,7 @@ test ca_budget-2.11 {row width from the fingers of the busier half} -body {
 # NETLIST COPIES
 
 test ca_budget-3.1 {resizing rewrites w, l, ng and m of one device} -body {
-    set text [cabudget::resize [caBudgetTest::sizes] Xfollower {w 4e-6 l 1.3e-7 ng 4 m 1}]
+    set text [netlist::resize [caBudgetTest::sizes] Xfollower {w 4e-6 l 1.3e-7 ng 4 m 1}]
     caBudgetTest::line_of $text Xfollower
 } -result {Xfollower DRAIN IN PLATE VSS sg13_lv_nmos w=4e-06 l=1.3e-07 ng=4 m=1}
 
@@ -179,11 +179,11 @@ test ca_budget-3.2 {the comb value becomes the parameter ccomb, per branch} -bod
 } -result {Ccomb PLATE CL {ccomb} m=1}
 
 test ca_budget-3.3 {resizing a missing device fails} -body {
-    cabudget::resize [caBudgetTest::sizes] Xkeeper {w 1e-6 l 1e-7 ng 1 m 1}
+    netlist::resize [caBudgetTest::sizes] Xkeeper {w 1e-6 l 1e-7 ng 1 m 1}
 } -returnCodes error -result {device Xkeeper not found in the netlist}
 
 test ca_budget-3.4 {a device continued over several lines is not rewritten} -body {
-    cabudget::resize [caBudgetTest::sizes] Xlong {w 1e-6 l 1e-7 ng 1 m 1}
+    netlist::resize [caBudgetTest::sizes] Xlong {w 1e-6 l 1e-7 ng 1 m 1}
 } -returnCodes error -result {device Xlong continues over several lines and cannot be rewritten}
 
 test ca_budget-3.5 {a gate step moves the gate to a node below the old one} -body {

@@ -134,11 +134,11 @@ test dft-sizing-1.7 {the kit's cards give the mobilities of the PSP models} -con
 test dft-sizing-2.1 {keeper and input device sizes are read in metres} -body {
     set devices [dftSizingTest::devices dft_sizing_cell.spice]
     list [dict size $devices] [dict get $devices keeper] [dict get $devices input_a model]
-} -result {13 {nodes {dyn Y VDD VDD} model sg13_lv_pmos ng 1.0 m 1.0 w 3e-7 l 5e-7} sg13_lv_nmos}
+} -result {13 {model sg13_lv_pmos w 3e-7 l 5e-7 ng 1.0 m 1.0} sg13_lv_nmos}
 
 test dft-sizing-2.2 {M lines with a continuation give the same keeper} -body {
     dict get [dftSizingTest::devices dft_sizing_cell_m.spice] keeper
-} -result {nodes {dyn Y VDD VDD} model sg13_lv_pmos ng 1.0 m 1.0 w 3e-7 l 5e-7}
+} -result {model sg13_lv_pmos w 3e-7 l 5e-7 ng 1.0 m 1.0}
 
 test dft-sizing-2.3 {a netlist without the keeper fails} -body {
     dftsizing::device [dftSizingTest::devices dft_sizing_nokeeper.spice] keeper
@@ -169,8 +169,12 @@ test dft-sizing-2.7 {a keeper line without l= fails} -body {
 } -returnCodes error -result {keeper has 0 l= parameters, not one}
 
 test dft-sizing-2.8 {a device line with a stray field fails} -body {
-    dftsizing::devices "Xkeeper dyn Y VDD VDD sg13_lv_pmos w=0.3u l=0.5u extra"
-} -returnCodes error -result {cannot parse device line: Xkeeper dyn Y VDD VDD sg13_lv_pmos w=0.3u l=0.5u extra}
+    dftsizing::devices ".subckt UNSTAK_OR8_DFT_X1 Y VDD\nXkeeper dyn Y VDD VDD sg13_lv_pmos w=0.3u l=0.5u extra\n.ends"
+} -returnCodes error -result {cannot parse instance line: Xkeeper dyn Y VDD VDD sg13_lv_pmos w=0.3u l=0.5u extra}
+
+test dft-sizing-2.9 {a device named twice with either element letter fails} -body {
+    dftsizing::devices ".subckt UNSTAK_OR8_DFT_X1 Y VDD\nXkeeper dyn Y VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1\nMkeeper dyn Y VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1\n.ends"
+} -returnCodes error -result {device keeper appears twice in the netlist}
 
 # EQUATION 7
 
@@ -412,20 +416,20 @@ test dft-sizing-8.1 {the chosen keeper at tt waits for every noise job at ss} -b
     set noise [dftsizing::noise_jobs]
     set started [dict keys $jobs]
     set started [lsearch -all -inline -exact -not $started typ_1p20V_25C/noise_chosen]
-    list [dftsizing::next_job $jobs $started [lrange $noise 0 end-1]] \
-        [dftsizing::next_job $jobs $started $noise]
+    list [ngspice::next_job $jobs $started [lrange $noise 0 end-1]] \
+        [ngspice::next_job $jobs $started $noise]
 } -result {{} typ_1p20V_25C/noise_chosen}
 
 test dft-sizing-8.2 {jobs start in list order} -body {
-    dftsizing::next_job [dftsizing::job_list] {slow_1p08V_125C/noise_kit} {}
+    ngspice::next_job [dftsizing::job_list] {slow_1p08V_125C/noise_kit} {}
 } -result slow_1p08V_125C/noise_keeper_0p25
 
 test dft-sizing-8.3 {a failing job stops the run} -body {
-    dftsizing::run_jobs {nowhere/delays {}} 1
+    ngspice::run_jobs {nowhere/delays {}} 1 [list [info nameofexecutable] $dftsizing::script job]
 } -returnCodes error -result "jobs failed:\nnowhere/delays: dft_sizing: unknown corner nowhere"
 
 test dft-sizing-8.4 {a job whose prerequisite never runs fails} -body {
-    dftsizing::run_jobs {typ_1p20V_25C/noise_chosen {slow_1p08V_125C/noise_kit}} 1
+    ngspice::run_jobs {typ_1p20V_25C/noise_chosen {slow_1p08V_125C/noise_kit}} 1 [list [info nameofexecutable] $dftsizing::script job]
 } -returnCodes error -result {jobs never started: typ_1p20V_25C/noise_chosen}
 
 test dft-sizing-8.5 {keeper lengths make folder names and back} -body {
@@ -440,8 +444,8 @@ test dft-sizing-8.6 {the tt noise job takes its keeper from the ss results} -bod
 } -result 0.5
 
 test dft-sizing-8.7 {a job waits while its corner is busy} -body {
-    list [dftsizing::next_job [dftsizing::job_list] {} {} slow_1p08V_125C] \
-        [dftsizing::next_job [dftsizing::job_list] {} {} {slow_1p08V_125C typ_1p20V_25C}]
+    list [ngspice::next_job [dftsizing::job_list] {} {} slow_1p08V_125C] \
+        [ngspice::next_job [dftsizing::job_list] {} {} {slow_1p08V_125C typ_1p20V_25C}]
 } -result {typ_1p20V_25C/delays_half {}}
 
 # RESULTS AND REPORT

@@ -168,7 +168,7 @@ namespace eval unstak {
         set x [lindex [plan_gates $evaluate $input] 0]
         paint_rect poly [expr {$x - $poly_reach}] [expr {$y - $poly_reach}] \
             [expr {$x + $poly_reach}] [expr {$y + $poly_reach}]
-        paint_rect poly [expr {$x - $half_gate}] [expr {$input_top}] \
+        paint_rect poly [expr {$x - $half_gate}] $input_top \
             [expr {$x + $half_gate}] [expr {$y + $poly_reach}]
         contact pc $x $y
         lassign [pin_pad $x $bottom [dict get $limits $row] [expr {$width - $edge}]] pad_left pad_right

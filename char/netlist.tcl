@@ -1,0 +1,163 @@
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
+namespace eval netlist {}
+
+# PORTS
+
+proc netlist::ports {text cell} {
+    foreach line [ngspice::logical_lines $text] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
+            return [split [regsub -all {\s+} [string trim $ports] " "] " "]
+        }
+    }
+    error "no subcircuit $cell"
+}
+
+# DEVICES
+
+proc netlist::subcircuits {text} {
+    set subcircuits {}
+    set current {}
+    foreach line [ngspice::logical_lines $text] {
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt"} {
+            set current [string tolower [lindex $fields 1]]
+            dict set subcircuits $current {}
+        } elseif {$keyword eq ".ends"} {
+            set current {}
+        } elseif {$current ne "" && [string index $keyword 0] ne "."} {
+            dict lappend subcircuits $current $line
+        }
+    }
+    return $subcircuits
+}
+
+proc netlist::element_line {text name} {
+    set matches {}
+    dict for {subcircuit lines} [subcircuits $text] {
+        foreach line $lines {
+            if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $name]} {
+                lappend matches $line
+            }
+        }
+    }
+    if {[llength $matches] == 0} {
+        error "device $name not found in the netlist"
+    }
+    if {[llength $matches] > 1} {
+        error "device $name appears [llength $matches] times in the netlist"
+    }
+    lindex $matches 0
+}
+
+# nodes, model and parameters
+proc netlist::instance_fields {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    set positional {}
+    set parameters {}
+    foreach field $fields {
+        if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
+            dict set parameters [string tolower $key] $value
+        } elseif {[dict size $parameters]} {
+            error "cannot parse instance line: $line"
+        } else {
+            lappend positional $field
+        }
+    }
+    if {[llength $positional] < 3} {
+        error "cannot parse instance line: $line"
+    }
+    list [lrange $positional 1 end-1] [lindex $positional end] $parameters
+}
+
+proc netlist::mos_size {line} {
+    set name [lindex [regexp -all -inline {\S+} $line] 0]
+    lassign [instance_fields $line] nodes model parameters
+    set size [dict create model $model]
+    foreach key {w l ng m} {
+        if {![dict exists $parameters $key]} {
+            error "device $name has no $key"
+        }
+        set text [dict get $parameters $key]
+        if {[catch {ngspice::value $text} value] || $value <= 0} {
+            error "cannot parse $key of device $name: $text"
+        }
+        dict set size $key $value
+    }
+    return $size
+}
+
+# Transistors of the top cell with their paths. A transistor is an X line
+# whose model is no subcircuit of the netlist, or an M line.
+proc netlist::flat_devices {text top} {
+    set subcircuits [subcircuits $text]
+    if {![dict exists $subcircuits [string tolower $top]]} {
+        error "subcircuit $top not found in the netlist"
+    }
+    flatten $subcircuits [string tolower $top] {} 0
+}
+
+proc netlist::flatten {subcircuits name path depth} {
+    if {$depth > 8} {
+        error "subcircuits nest too deep at $path"
+    }
+    set devices {}
+    foreach line [dict get $subcircuits $name] {
+        set instance [lindex [regexp -all -inline {\S+} $line] 0]
+        set kind [string tolower [string index $instance 0]]
+        if {$kind eq "c" || $kind eq "r" || $kind eq "v"} {
+            continue
+        }
+        if {$kind ne "x" && $kind ne "m"} {
+            error "unexpected element in $name: $line"
+        }
+        lassign [instance_fields $line] nodes model parameters
+        set lower [string tolower $model]
+        if {$kind eq "x" && [dict exists $subcircuits $lower]} {
+            lappend devices {*}[flatten $subcircuits $lower $path$instance. [expr {$depth + 1}]]
+        } else {
+            lappend devices [list $path$instance [mos_size $line]]
+        }
+    }
+    return $devices
+}
+
+# Only one raw line is rewritten, so a continued device line is refused.
+proc netlist::raw_line_index {lines name} {
+    set found {}
+    set index 0
+    foreach line $lines {
+        if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $name]} {
+            lappend found $index
+        }
+        incr index
+    }
+    if {[llength $found] == 0} {
+        error "device $name not found in the netlist"
+    }
+    if {[llength $found] > 1} {
+        error "device $name appears [llength $found] times in the netlist"
+    }
+    set index [lindex $found 0]
+    if {[string index [string trimleft [lindex $lines [expr {$index + 1}]]] 0] eq "+"} {
+        error "device $name continues over several lines and cannot be rewritten"
+    }
+    return $index
+}
+
+proc netlist::resize {text name size} {
+    set lines [split $text \n]
+    set index [raw_line_index $lines $name]
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    foreach key {w l ng m} {
+        set position [lsearch -regexp -nocase $fields "^$key="]
+        if {$position < 0} {
+            error "device $name has no $key"
+        }
+        lset fields $position $key=[format %.6g [dict get $size $key]]
+    }
+    lset lines $index [join $fields]
+    join $lines \n
+}
