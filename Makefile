@@ -120,8 +120,10 @@ $(BUILD)/ca_budget/result.tcl: char/ca_budget.tcl char/ca_window.tcl char/comb.t
 
 # CHARACTERISATION
 # One ngspice session per cell, pin and corner, after the corner's
-# max_capacitance search, so make -j spreads the pins over the cores.
-CHARACTERISED := UNSTAK_NAND8_STK_X1
+# max_capacitance search, so make -j spreads the pins over the cores. A
+# clocked cell adds its pulse widths and, after them, the setup and hold of
+# each data pin.
+CHARACTERISED := UNSTAK_NAND8_STK_X1 UNSTAK_OR8_DFT_X1
 CHARACTERISER := char/characterise.tcl char/cells.tcl $(NGSPICE_LAYER)
 CHAR := $(BUILD)/char
 LIBS := $(CORNERS:%=$(BUILD)/lib/unstak_%.lib)
@@ -142,8 +144,15 @@ $(CHAR)/$(1)/$(2)/leakage.tcl: $(CHARACTERISER) $(BUILD)/extracted/$(2).spice
 $(CHAR)/$(1)/$(2)/arcs_%.tcl: $(CHAR)/$(1)/$(2)/max_capacitance.tcl
 	tclsh char/characterise.tcl arcs $(1) $(2) $$*
 
+$(CHAR)/$(1)/$(2)/pulse.tcl: $(CHARACTERISER) $(BUILD)/extracted/$(2).spice
+	tclsh char/characterise.tcl pulse $(1) $(2)
+
+$(CHAR)/$(1)/$(2)/constraints_%.tcl: $(CHAR)/$(1)/$(2)/pulse.tcl
+	tclsh char/characterise.tcl constraints $(1) $(2) $$*
+
 $(BUILD)/lib/unstak_$(1).lib: $(CHAR)/$(1)/$(2)/max_capacitance.tcl $(CHAR)/$(1)/$(2)/leakage.tcl \
   $(foreach pin,$(shell tclsh char/characterise.tcl pins $(2)),$(CHAR)/$(1)/$(2)/arcs_$(pin).tcl) \
+  $(foreach pin,$(shell tclsh char/characterise.tcl data_pins $(2)),$(CHAR)/$(1)/$(2)/constraints_$(pin).tcl) \
   $(BUILD)/lef/$(2).lef
 endef
 

@@ -8,8 +8,9 @@ BLOCK_VARIANT = $(if $(BLOCK_SELECTED),rows_$(subst $(BLOCK_SPACE),_,$(BLOCK_SEL
 BLOCK_WORK = $(BUILD)/block/$(BLOCK_VARIANT)
 BLOCK_RESULTS = $(BLOCK_WORK)/results/ihp-sg13g2/unstak_bank/base
 BLOCK_CSV = $(if $(BLOCK_SELECTED),$(BLOCK_WORK)/block_timing.csv,reports/block_timing.csv)
-BLOCK_VIEWS = lef/UNSTAK_NAND8_STK_X1.lef lib/unstak_typ_1p20V_25C.lib \
-  lib/unstak_slow_1p08V_125C.lib extracted/UNSTAK_NAND8_STK_X1.gds
+BLOCK_CELLS = UNSTAK_NAND8_STK_X1 UNSTAK_OR8_DFT_X1
+BLOCK_VIEWS = $(BLOCK_CELLS:%=lef/%.lef) lib/unstak_typ_1p20V_25C.lib \
+  lib/unstak_slow_1p08V_125C.lib $(BLOCK_CELLS:%=extracted/%.gds)
 
 # Row numbers of the RTL's topology list, from 0, become the bank's ROWS
 # mask, so BLOCK_ROWS=1 routes the kit composite alone. The mask goes as a
@@ -31,9 +32,10 @@ BLOCK_STA = @mkdir -p $(dir $(BLOCK_CSV)) && \
 # stands for it here. The flow tracks the Verilog and Liberty but not the LEF
 # or GDS, so each run starts from an empty folder with its own copy of the
 # views.
-block: $(filter-out %.gds,$(BLOCK_VIEWS:%=$(BUILD)/%)) $(BUILD)/extracted/UNSTAK_NAND8_STK_X1.spice
+block: $(filter-out %.gds,$(BLOCK_VIEWS:%=$(BUILD)/%)) $(BLOCK_CELLS:%=$(BUILD)/extracted/%.spice)
 	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME must point at the OpenROAD flow scripts" >&2; exit 1; }
-	@test -s $(BUILD)/extracted/UNSTAK_NAND8_STK_X1.gds || { echo "signoff extract left no GDS" >&2; exit 1; }
+	@for cell in $(BLOCK_CELLS); do test -s $(BUILD)/extracted/$$cell.gds \
+	  || { echo "signoff extract left no GDS of $$cell" >&2; exit 1; }; done
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
 	for view in $(BLOCK_VIEWS); do mkdir -p $(BLOCK_WORK)/views/$$(dirname $$view); \

@@ -9,10 +9,11 @@ export SDC_FILE = $(BLOCK_DIR)/unstak_bank.sdc
 
 # UNSTAK VIEWS
 # The platform adds only the corner lists to its Liberty, never ADDITIONAL_LIBS.
-export ADDITIONAL_LEFS = $(UNSTAK_VIEWS)/lef/UNSTAK_NAND8_STK_X1.lef
+UNSTAK_CELLS = UNSTAK_NAND8_STK_X1 UNSTAK_OR8_DFT_X1
+export ADDITIONAL_LEFS = $(UNSTAK_CELLS:%=$(UNSTAK_VIEWS)/lef/%.lef)
 export ADDITIONAL_TYP_LIBS = $(UNSTAK_VIEWS)/lib/unstak_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(UNSTAK_VIEWS)/lib/unstak_slow_1p08V_125C.lib
-export ADDITIONAL_GDS = $(UNSTAK_VIEWS)/extracted/UNSTAK_NAND8_STK_X1.gds
+export ADDITIONAL_GDS = $(UNSTAK_CELLS:%=$(UNSTAK_VIEWS)/extracted/%.gds)
 
 # FLOORPLAN
 # The platform's power ring needs a core of about 100 um, 20 um inside the

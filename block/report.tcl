@@ -180,6 +180,134 @@ proc block::finish_path {path index} {
     return $path
 }
 
+# CLOCKED GATES
+# A clocked gate's inputs must be launched on the falling edge, so that
+# they settle during the reset. The launch edge is read at the clock's
+# source, where a rising inverted clock (clk') is the falling edge of clk.
+proc block::launch_edge {path} {
+    foreach clock [dict get $path clocks] {
+        lassign $clock section name edge
+        if {$section ne "arrival"} {
+            continue
+        }
+        if {[string index $name end] eq "'"} {
+            set edge [dict get {rise fall fall rise} $edge]
+        }
+        return $edge
+    }
+    error "the path from [dict get $path startpoint] has no launch clock edge"
+}
+
+# Reports that OpenSTA writes for these checks, from the timing script and
+# from the planted cases of the own tests alike.
+proc block::launch_report {pins corner path} {
+    report_checks -path_delay max -to $pins -scenes $corner \
+        -group_path_count 100000 -endpoint_path_count 100000 -fields {input_pin} -digits 4 > $path
+}
+
+proc block::pulse_report {corner path} {
+    report_check_types -min_pulse_width -verbose -digits 4 -scenes $corner > $path
+}
+
+# Data inputs of the cells among names that have a clock pin.
+proc block::clocked_inputs {names} {
+    set inputs {}
+    foreach name $names {
+        set pins [get_pins -of_objects [get_cells $name] -filter "direction == input"]
+        if {![llength [lsearch -all -inline -exact [lmap pin $pins {get_property $pin is_clock}] 1]]} {
+            continue
+        }
+        foreach pin $pins {
+            if {![get_property $pin is_clock]} {
+                lappend inputs $pin
+            }
+        }
+    }
+    return $inputs
+}
+
+# Startpoints and endpoints of every path launched on a rising edge.
+proc block::rising_launches {paths} {
+    set found {}
+    foreach path $paths {
+        if {[launch_edge $path] eq "rise"} {
+            lappend found [list [dict get $path startpoint] [dict get $path endpoint]]
+        }
+    }
+    return $found
+}
+
+# The checks of a report_check_types -min_pulse_width -verbose report, one
+# dictionary a check. Every line must be known, and each slack must agree
+# with its widths.
+proc block::parse_pulses {text} {
+    variable number
+    set checks {}
+    set check {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[regexp {^\s*$} $line] || [regexp {^-+$} $line] || [regexp {^\s*Delay\s+Time\s+Description$} $line]} {
+            continue
+        }
+        if {[regexp {^Pin: (\S+)$} $line - pin]} {
+            if {$check ne ""} {
+                lappend checks [finish_pulse $check [llength $checks]]
+            }
+            set check [dict create pin $pin]
+            continue
+        }
+        if {$check eq ""} {
+            error "cannot read line $lineNumber of the pulse width report: $line"
+        }
+        if {[regexp {^Check: (\S+)$} $line - kind]} {
+            dict set check check $kind
+        } elseif {[regexp "^\\s*($number)\\s+required pulse width \\((high|low)\\)$" $line - width level]} {
+            dict set check required $width
+            dict set check level $level
+        } elseif {[regexp "^\\s*($number)\\s+actual pulse width$" $line - width]} {
+            dict set check actual $width
+        } elseif {[regexp "^\\s*($number)\\s+slack \\((MET|VIOLATED)\\)$" $line - slack]} {
+            dict set check slack $slack
+        } elseif {[regexp "^\\s*($number)\\s+($number)\\s+(clock \\S+ \\((rise|fall) edge\\)|clock network delay \\((propagated|ideal)\\)|clock reconvergence pessimism|\\S+)$" $line]} {
+            # steps of the open and close edges
+        } elseif {[regexp "^\\s*($number)\\s+(open|close) edge arrival time$" $line]} {
+            # arrival of each edge
+        } else {
+            error "cannot read line $lineNumber of the pulse width report: $line"
+        }
+    }
+    if {$check eq ""} {
+        error "no check in the pulse width report"
+    }
+    lappend checks [finish_pulse $check [llength $checks]]
+    return $checks
+}
+
+proc block::finish_pulse {check index} {
+    foreach key {check level required actual slack} {
+        if {![dict exists $check $key]} {
+            error "check [expr {$index + 1}] of the pulse width report has no $key"
+        }
+    }
+    set margin [expr {[dict get $check actual] - [dict get $check required]}]
+    if {abs($margin - [dict get $check slack]) > 0.00015} {
+        error "check [expr {$index + 1}] of the pulse width report has slack [dict get $check slack]\
+            against [format %.4f $margin]"
+    }
+    return $check
+}
+
+# Fails on any pulse width check with a negative slack.
+proc block::pulses_met {checks} {
+    foreach check $checks {
+        if {[dict get $check slack] < 0} {
+            error "pulse width [dict get $check level] at [dict get $check pin] is\
+                [dict get $check actual] ns against [dict get $check required] ns"
+        }
+    }
+}
+
 # PICKING
 
 # The path of least slack among those that end in the comparator's capture

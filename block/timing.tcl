@@ -64,6 +64,28 @@ foreach comparator $comparators {
     lappend captures $pin
 }
 
+# CLOCKED GATES
+# Data inputs of the wide gates that have a clock pin.
+set gates {}
+foreach cell [get_cells *] {
+    if {[regexp {^comparator\[[0-9]+\]\.row\.unit\.gate\.} [get_full_name $cell]]} {
+        lappend gates [get_full_name $cell]
+    }
+}
+set clockedInputs [block::clocked_inputs $gates]
+
+foreach corner $corners {
+    if {[llength $clockedInputs]} {
+        block::launch_report $clockedInputs $corner $timing/launch_$corner.rpt
+        set launches [block::rising_launches [block::parse_paths [block::read_report $timing/launch_$corner.rpt]]]
+        if {[llength $launches]} {
+            error "a rising-edge register drives a clocked gate's input at $corner: [join [lindex $launches 0] { to }]"
+        }
+    }
+    block::pulse_report $corner $timing/pulse_$corner.rpt
+    block::pulses_met [block::parse_pulses [block::read_report $timing/pulse_$corner.rpt]]
+}
+
 # REPORTS
 # A comparator is timed at its capture flip-flop, the one endpoint whose paths
 # cross its wide gate; its key and tag registers time only the ports.

@@ -7,7 +7,8 @@ module unstak_bank (clk, key, tag, match);
   // and its wide gate in unstak_wide_gate.
   localparam TOPOLOGIES = {
     "stk",
-    "kit"
+    "kit",
+    "dft"
   };
   localparam COUNT = $bits(TOPOLOGIES) / 24;
 
@@ -50,10 +51,24 @@ module unstak_comparator (clk, key, tag, match);
   input [7:0] tag;
   output match;
 
+  // A clocked wide gate evaluates while clk is high, so its inputs are
+  // launched and its output captured on the falling edge, through an
+  // inverted register clock. Its OR8 takes the inequality sense.
+  localparam CLOCKED = (TOPOLOGY == "dft");
+
+  wire register_clk;
   wire [7:0] key_q;
   wire [7:0] tag_q;
-  wire [7:0] equal;
+  wire [7:0] bit_in;                    // equal bits, or differing bits when clocked
   wire miss;                            // high on any differing bit
+
+  generate
+    if (CLOCKED) begin : falling
+      (* keep = 1 *) sg13g2_inv_1 clock_invert (.A(clk), .Y(register_clk));
+    end else begin : rising
+      assign register_clk = clk;
+    end
+  endgenerate
 
   // KEY AND TAG REGISTERS, BIT COMPARE
   // The registers need no reset, so RESET_B is tied high.
@@ -61,32 +76,39 @@ module unstak_comparator (clk, key, tag, match);
   generate
     for (index = 0; index < 8; index = index + 1) begin : bits
       (* keep = 1 *) sg13g2_dfrbpq_1 key_reg (
-        .CLK(clk), .D(key[index]), .RESET_B(1'b1), .Q(key_q[index])
+        .CLK(register_clk), .D(key[index]), .RESET_B(1'b1), .Q(key_q[index])
       );
       (* keep = 1 *) sg13g2_dfrbpq_1 tag_reg (
-        .CLK(clk), .D(tag[index]), .RESET_B(1'b1), .Q(tag_q[index])
+        .CLK(register_clk), .D(tag[index]), .RESET_B(1'b1), .Q(tag_q[index])
       );
-      (* keep = 1 *) sg13g2_xnor2_1 same (
-        .A(key_q[index]), .B(tag_q[index]), .Y(equal[index])
-      );
+      if (CLOCKED) begin : differ
+        (* keep = 1 *) sg13g2_xor2_1 compare (
+          .A(key_q[index]), .B(tag_q[index]), .X(bit_in[index])
+        );
+      end else begin : same
+        (* keep = 1 *) sg13g2_xnor2_1 compare (
+          .A(key_q[index]), .B(tag_q[index]), .Y(bit_in[index])
+        );
+      end
     end
   endgenerate
 
   // WIDE GATE
-  unstak_wide_gate #(.TOPOLOGY(TOPOLOGY)) gate (.in(equal), .out(miss));
+  unstak_wide_gate #(.TOPOLOGY(TOPOLOGY)) gate (.clk(clk), .in(bit_in), .out(miss));
 
   // CAPTURE
   // Q_N drives the port, so match is high when all eight bits agree.
   (* keep = 1 *) sg13g2_dfrbp_1 capture (
-    .CLK(clk), .D(miss), .RESET_B(1'b1), .Q(), .Q_N(match)
+    .CLK(register_clk), .D(miss), .RESET_B(1'b1), .Q(), .Q_N(match)
   );
 
 endmodule
 
-module unstak_wide_gate (in, out);
+module unstak_wide_gate (clk, in, out);
 
   parameter TOPOLOGY = "stk";
 
+  input clk;                            // used by clocked gates only
   input [7:0] in;
   output out;
 
@@ -111,6 +133,12 @@ module unstak_wide_gate (in, out);
           .A(in[4]), .B(in[5]), .C(in[6]), .D(in[7]), .Y(high_n)
         );
         (* keep = 1 *) sg13g2_or2_1 combine (.A(low_n), .B(high_n), .X(out));
+      end
+      "dft": begin : dft
+        (* keep = 1 *) UNSTAK_OR8_DFT_X1 or8 (
+          .CLK(clk), .A(in[0]), .B(in[1]), .C(in[2]), .D(in[3]),
+          .E(in[4]), .F(in[5]), .G(in[6]), .H(in[7]), .Y(out)
+        );
       end
       default: begin : unknown
         // An unknown name instantiates a module that does not exist, so

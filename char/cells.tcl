@@ -1,8 +1,8 @@
 package require Tcl 8.6
 
-# Combinational cells that the characteriser knows: the Liberty function of
-# output Y, the footprint, and the kit path that sets max_capacitance, as a
-# subcircuit body with the cell's own ports.
+# Cells that the characteriser knows: the Liberty function of output Y, the
+# footprint, the clock pin of a clocked cell, and the kit path that sets
+# max_capacitance, as a subcircuit body with the cell's own ports.
 namespace eval cells {
     variable table {
         UNSTAK_NAND8_STK_X1 {
@@ -14,6 +14,17 @@ namespace eval cells {
                 {Xor Y nand_low nand_high VDD VSS sg13g2_or2_1}
             }
             about "two sg13g2_nand4_1 into sg13g2_or2_1"
+        }
+        UNSTAK_OR8_DFT_X1 {
+            function {CLK&(A|B|C|D|E|F|G|H)}
+            footprint or8_domino
+            clock CLK
+            reference {
+                {Xlow nor_low A B C D VDD VSS sg13g2_nor4_1}
+                {Xhigh nor_high E F G H VDD VSS sg13g2_nor4_1}
+                {Xnand Y nor_low nor_high VDD VSS sg13g2_nand2_1}
+            }
+            about "two sg13g2_nor4_1 into sg13g2_nand2_1"
         }
     }
     variable output Y
@@ -31,6 +42,16 @@ proc cells::get {cell key} {
         error "no characterisation entry for cell $cell"
     }
     dict get $table $cell $key
+}
+
+# Clock pin of a clocked cell, or nothing for a combinational one.
+proc cells::clock {cell} {
+    variable table
+    cells::get $cell function
+    if {![dict exists $table $cell clock]} {
+        return {}
+    }
+    dict get $table $cell clock
 }
 
 # FUNCTIONS
@@ -124,4 +145,26 @@ proc cells::when {state} {
         lappend terms [expr {$value ? $pin : "!$pin"}]
     }
     join $terms &
+}
+
+# At most limit of the side states, for a pin that decides the output under
+# too many to simulate: every state with the fewest inputs high, then the
+# first state in counting order of each other number of inputs high.
+proc cells::sample_states {states limit} {
+    if {[llength $states] <= $limit} {
+        return $states
+    }
+    set byCount {}
+    foreach state $states {
+        dict lappend byCount [tcl::mathop::+ {*}[dict values $state]] $state
+    }
+    set counts [lsort -integer [dict keys $byCount]]
+    set sample [dict get $byCount [lindex $counts 0]]
+    foreach count [lrange $counts 1 end] {
+        lappend sample [lindex [dict get $byCount $count] 0]
+    }
+    if {[llength $sample] > $limit} {
+        error "a sample of the side states holds [llength $sample] states, more than $limit"
+    }
+    return $sample
 }

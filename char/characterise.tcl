@@ -13,6 +13,8 @@ namespace eval characterise {
     variable kitLoads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3} ;# pF, the kit's total_output_net_capacitance index
     variable judged {0.0966 0.0234} ;# ns, pF
     variable lead 0.1e-9 ;# s, before the first input edge
+    variable resetLead 0.6e-9 ;# s, the same where a reset pin rises from 0.1 to 0.15 ns
+    variable leakageSettle 40e-9 ;# s, after the clock rises, leakage averaged over the last tenth
     variable settleBase 2e-9 ;# s, after each input ramp
     variable settlePerLoad 40e-12 ;# s per fF of load, after each input ramp
     variable tail 0.1e-9 ;# s, after the last window
@@ -20,6 +22,18 @@ namespace eval characterise {
     variable maxStep 10e-12 ;# s
     variable settleTolerance 0.02 ;# share of the supply left at the end of a window
     variable stepTolerance 0.5e-12 ;# s, delay or slew change with the step halved
+    variable stateLimit 16 ;# side states of one pin simulated at the judged point
+
+    # constraints and pulse widths of clocked cells, at the judged slew and load
+    variable constraintLead 1e-9 ;# s, from the start to the evaluating edge
+    variable constraintTail 1e-9 ;# s, after the falling clock edge
+    variable constraintRange 0.5e-9 ;# s, each way from the clock edge
+    variable constraintResolution 1e-12 ;# s
+    variable constraintSlews {0.0186 0.0966} ;# ns, on the clock and the input together
+    variable constraintStep 2.5e-12 ;# s, largest time step
+    variable searchLimit 12
+    variable correctShare 0.1 ;# of the supply, from the right rail
+    variable pushout 0.1 ;# share by which setup may slow the evaluating edge
 
     # max_capacitance: the load where the cell's delay passes this many times
     # the kit path's, found by bisection on the load
@@ -95,28 +109,43 @@ proc characterise::settle_time {load} {
     expr {$settleBase + $settlePerLoad * $load * 1e3}
 }
 
-# Deck parameters of one grid point, slew in ns and load in pF.
-proc characterise::case_parameters {slew load} {
+# Deck parameters of one grid point, slew in ns and load in pF. A reset pin
+# starts low and rises before the first input edge, so that a clocked cell
+# evaluates from a reset state and not from whichever state the operating
+# point finds.
+proc characterise::case_parameters {slew load {reset {}}} {
     variable stepShare
     variable maxStep
+    variable lead
+    variable resetLead
     set ramp [expr {[ngspice::ramp_time $slew] * 1e-9}]
     set settle [settle_time $load]
     dict create \
         ramp [format %.6g $ramp] \
         load [format %.6g [expr {$load * 1e-12}]] \
         width [format %.6g $settle] \
-        maxstep [format %.6g [expr {min($maxStep, $stepShare * $settle)}]]
+        maxstep [format %.6g [expr {min($maxStep, $stepShare * $settle)}]] \
+        lead [format %.6g [expr {$reset eq "" ? $lead : $resetLead}]] \
+        reset $reset
+}
+
+# The pin that a case of pin on a clocked cell must raise first.
+proc characterise::reset_pin {cell pin} {
+    set clock [cells::clock $cell]
+    if {$clock eq "" || $pin eq $clock} {
+        return {}
+    }
+    return $clock
 }
 
 # Times of one case: first input edge, second input edge, end of the second
 # window, end of the transient.
 proc characterise::case_times {parameters} {
-    variable lead
     variable tail
     set ramp [dict get $parameters ramp]
     set width [dict get $parameters width]
-    set first $lead
-    set second [expr {$lead + $ramp + $width}]
+    set first [dict get $parameters lead]
+    set second [expr {$first + $ramp + $width}]
     set end [expr {$second + $ramp + $width}]
     list $first $second $end [expr {$end + $tail}]
 }
@@ -162,6 +191,8 @@ proc characterise::case_setup {inputs pin state parameters vdd {reference 0}} {
     foreach input $inputs {
         if {$input eq $pin} {
             lappend commands [pwl_command [string tolower $input] $edge]
+        } elseif {$input eq [dict get $parameters reset]} {
+            lappend commands [pwl_command [string tolower $input] [list 0 0 0.1e-9 0 0.15e-9 $vdd 1 $vdd]]
         } else {
             if {![dict exists $state $input]} {
                 error "no level for input $input"
@@ -187,17 +218,33 @@ proc characterise::kit_cells {} {
 
 # MEASUREMENTS
 
+# Output edge of the rising and of the falling input window of an arc. A
+# data input of a clocked cell moves the output only one way while the clock
+# is active, so its second window keeps the output where the first left it.
+proc characterise::windows {cell pin sense} {
+    set edges [cells::output_edges $sense]
+    set clock [cells::clock $cell]
+    if {$clock ne "" && $pin ne $clock} {
+        return [list [lindex $edges 0] {}]
+    }
+    return $edges
+}
+
 # Commands of one arc case. The first window holds the rising input edge and
 # the second the falling one.
-proc characterise::arc_commands {pin sense parameters vdd} {
+proc characterise::arc_commands {pin windows parameters vdd} {
     lassign [case_times $parameters] first second end
-    lassign [cells::output_edges $sense] edge1 edge2
+    lassign $windows edge1 edge2
     set source v[string tolower $pin]
-    list \
+    set commands [list \
         [ngspice::delay_command delay1 trig rise y $edge1 $vdd] \
-        [ngspice::slew_command slew1 y $edge1 $vdd] \
-        [ngspice::delay_command delay2 trig fall y $edge2 $vdd] \
-        [ngspice::slew_command slew2 y $edge2 $vdd] \
+        [ngspice::slew_command slew1 y $edge1 $vdd]]
+    if {$edge2 ne ""} {
+        lappend commands \
+            [ngspice::delay_command delay2 trig fall y $edge2 $vdd] \
+            [ngspice::slew_command slew2 y $edge2 $vdd]
+    }
+    lappend commands \
         [format {meas tran supply1 integ i(vsupply) from=%.6g to=%.6g} $first $second] \
         [format {meas tran supply2 integ i(vsupply) from=%.6g to=%.6g} $second $end] \
         [format {meas tran input1 integ i(%s) from=%.6g to=%.6g} $source $first $second] \
@@ -210,20 +257,37 @@ proc characterise::arc_commands {pin sense parameters vdd} {
 }
 
 # One case of an arc session: its label, set-up and measurements.
-proc characterise::arc_run {label inputs pin state sense parameters vdd} {
-    list $label [case_setup $inputs $pin $state $parameters $vdd] [arc_commands $pin $sense $parameters $vdd]
+proc characterise::arc_run {label inputs pin state windows parameters vdd} {
+    list $label [case_setup $inputs $pin $state $parameters $vdd] [arc_commands $pin $windows $parameters $vdd]
 }
 
-proc characterise::arc_names {} {
-    list delay1 slew1 delay2 slew2 supply1 supply2 input1 input2 \
-        current0 current1 current2 level1 level2
+# Delays and slews of the windows that have an output edge
+proc characterise::timing_names {windows} {
+    set names {delay1 slew1}
+    if {[lindex $windows 1] ne ""} {
+        lappend names delay2 slew2
+    }
+    return $names
+}
+
+proc characterise::arc_names {windows} {
+    concat [timing_names $windows] {supply1 supply2 input1 input2 current0 current1 current2 level1 level2}
+}
+
+# Edge of the output in each window, where a window without an edge keeps
+# the edge before it.
+proc characterise::final_edges {windows} {
+    lassign $windows edge1 edge2
+    if {$edge2 eq ""} {
+        set edge2 $edge1
+    }
+    list $edge1 $edge2
 }
 
 # Fails unless the output has settled at its rail at the end of both windows.
-proc characterise::settled {label measurements sense vdd} {
+proc characterise::settled {label measurements windows vdd} {
     variable settleTolerance
-    set edges [cells::output_edges $sense]
-    foreach window {1 2} edge $edges {
+    foreach window {1 2} edge [final_edges $windows] {
         set level [dict get $measurements level$window]
         set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
         if {abs($level - $rail) > $settleTolerance * $vdd} {
@@ -232,15 +296,18 @@ proc characterise::settled {label measurements sense vdd} {
     }
 }
 
-# Delay, slew and internal energy of both output edges, and the input charge
+# Delay, slew and internal energy of each output edge, and the input charge
 # of both input edges, in s, J and C, keyed by edge. The supply's energy in a
 # window less its leakage over the window is internal, and on a rising
 # output the energy that the supply puts into the load is taken off as well.
-proc characterise::arc_figures {measurements sense parameters vdd} {
+proc characterise::arc_figures {measurements windows parameters vdd} {
     lassign [case_times $parameters] first second end
     set load [dict get $parameters load]
     set figures {}
-    foreach window {1 2} edge [cells::output_edges $sense] start [list $first $second] stop [list $second $end] {
+    foreach window {1 2} edge $windows start [list $first $second] stop [list $second $end] {
+        if {$edge eq ""} {
+            continue
+        }
         set before [dict get $measurements current[expr {$window - 1}]]
         set after [dict get $measurements current$window]
         set leakage [expr {-$vdd * ($before + $after) / 2.0 * ($stop - $start)}]
@@ -264,6 +331,9 @@ proc characterise::arc_figures {measurements sense parameters vdd} {
 proc characterise::slowest_states {figuresByState} {
     set chosen {}
     foreach edge {rise fall} {
+        if {![dict exists [lindex [dict values $figuresByState] 0] $edge]} {
+            continue
+        }
         set best {}
         set worst {}
         dict for {index figures} $figuresByState {
@@ -297,6 +367,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
     variable slews
     variable judged
     variable stepTolerance
+    variable stateLimit
     set vdd [dict get [corners::get $corner] vdd]
     set inputs [inputs $cell [ports $cell]]
     set function [cells::get $cell function]
@@ -304,27 +375,35 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         error "$pin is not an input of $cell"
     }
     set sense [cells::sense $function $inputs $pin]
-    set states [cells::side_states $function $inputs $pin]
+    set windows [windows $cell $pin $sense]
+    set states [cells::sample_states [cells::side_states $function $inputs $pin] $stateLimit]
+    set names [arc_names $windows]
     set loads [grid_loads $maxCapacitance]
     set deckText [deck $cell $corner $inputs]
     set folder [folder $corner $cell $pin]
+    set reset [reset_pin $cell $pin]
 
     # side state of each edge, from the judged point
-    set chosen {rise 0 fall 0}
+    set chosen {}
+    foreach edge $windows {
+        if {$edge ne ""} {
+            dict set chosen $edge 0
+        }
+    }
     if {[llength $states] > 1} {
-        set parameters [case_parameters {*}$judged]
+        set parameters [case_parameters {*}$judged $reset]
         set runs {}
         set index 0
         foreach state $states {
-            lappend runs [arc_run state$index $inputs $pin $state $sense $parameters $vdd]
+            lappend runs [arc_run state$index $inputs $pin $state $windows $parameters $vdd]
             incr index
         }
         lassign [session [file join $folder states] $deckText $corner $cell 0 $runs] results
-        ngspice::require $results [lmap run $runs {lindex $run 0}] [arc_names]
+        ngspice::require $results [lmap run $runs {lindex $run 0}] $names
         set byState {}
         set index 0
         foreach state $states {
-            dict set byState $index [arc_figures [dict get $results state$index] $sense $parameters $vdd]
+            dict set byState $index [arc_figures [dict get $results state$index] $windows $parameters $vdd]
             incr index
         }
         set chosen [slowest_states $byState]
@@ -338,42 +417,41 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         set state [lindex $states $index]
         foreach slew $slews {
             foreach load $loads {
-                set parameters [case_parameters $slew $load]
+                set parameters [case_parameters $slew $load $reset]
                 set label $index/$slew/$load
                 lappend labels $label
-                lappend runs [arc_run $label $inputs $pin $state $sense $parameters $vdd]
+                lappend runs [arc_run $label $inputs $pin $state $windows $parameters $vdd]
             }
         }
         foreach point [list $judged [list [lindex $slews 0] [lindex $loads 0]] \
             [list [lindex $slews end] [lindex $loads end]]] {
-            set parameters [case_parameters {*}$point]
+            set parameters [case_parameters {*}$point $reset]
             dict set parameters maxstep [format %.6g [expr {[dict get $parameters maxstep] / 2.0}]]
             set label $index/[join $point /]
             if {"$label/half" ni [lmap run $runs {lindex $run 0}]} {
-                lappend runs [arc_run $label/half $inputs $pin $state $sense $parameters $vdd]
+                lappend runs [arc_run $label/half $inputs $pin $state $windows $parameters $vdd]
                 lappend halves $label
             }
         }
     }
     lassign [session [file join $folder grid] $deckText $corner $cell 0 $runs] results version
-    ngspice::require $results [lmap run $runs {lindex $run 0}] [arc_names]
+    ngspice::require $results [lmap run $runs {lindex $run 0}] $names
     foreach label $labels {
-        settled $label [dict get $results $label] $sense $vdd
+        settled $label [dict get $results $label] $windows $vdd
     }
-    set stepCheck [ngspice::step_change $results $halves /half {delay1 slew1 delay2 slew2}]
+    set stepCheck [ngspice::step_change $results $halves /half [timing_names $windows]]
     ngspice::step_settled $stepCheck $stepTolerance
 
     # tables in ns and pJ, input charge in pF over the swing
     set tables {}
-    foreach edge {rise fall} {
-        set index [dict get $chosen $edge]
+    dict for {edge index} $chosen {
         foreach slew $slews {
             set delays {}
             set transitions {}
             set energies {}
             foreach load $loads {
-                set figures [arc_figures [dict get $results $index/$slew/$load] $sense \
-                    [case_parameters $slew $load] $vdd]
+                set figures [arc_figures [dict get $results $index/$slew/$load] $windows \
+                    [case_parameters $slew $load $reset] $vdd]
                 lappend delays [expr {[dict get $figures $edge delay] * 1e9}]
                 lappend transitions [expr {[dict get $figures $edge slew] * 1e9}]
                 lappend energies [expr {[dict get $figures $edge energy] * 1e12}]
@@ -384,10 +462,10 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         }
     }
     set capacitance {}
-    foreach inputEdge {rise fall} outputEdge [cells::output_edges $sense] {
+    foreach inputEdge {rise fall} outputEdge [final_edges $windows] {
         set index [dict get $chosen $outputEdge]
-        set figures [arc_figures [dict get $results $index/[join $judged /]] $sense \
-            [case_parameters {*}$judged] $vdd]
+        set figures [arc_figures [dict get $results $index/[join $judged /]] $windows \
+            [case_parameters {*}$judged $reset] $vdd]
         set value [expr {[dict get $figures input $inputEdge] / $vdd * 1e12}]
         if {$value <= 0} {
             error "input charge of pin $pin on its $inputEdge edge is not positive"
@@ -396,10 +474,10 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
     }
 
     set sides {}
-    foreach edge {rise fall} {
-        dict set sides $edge [lindex $states [dict get $chosen $edge]]
+    dict for {edge index} $chosen {
+        dict set sides $edge [lindex $states $index]
     }
-    dict create cell $cell pin $pin corner $corner sense $sense \
+    dict create cell $cell pin $pin corner $corner sense $sense windows $windows \
         max_capacitance $maxCapacitance side_states $sides candidates [llength $states] \
         slews $slews loads $loads tables $tables \
         rise_capacitance [dict get $capacitance rise] fall_capacitance [dict get $capacitance fall] \
@@ -409,33 +487,41 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
 # MAX_CAPACITANCE
 
 # Delays of the cell and of the kit path for the given pins at one load,
-# as a dict from path, edge and pin to a delay in s.
+# as a dict from path, edge and pin to a delay in s. The kit path has no
+# clock, so a clock pin times the cell alone, and a data pin of a clocked
+# cell times only the output edge that it can make.
 proc characterise::path_delays {corner cell inputs pins load folder} {
     variable judged
     set vdd [dict get [corners::get $corner] vdd]
     set function [cells::get $cell function]
-    set parameters [case_parameters [lindex $judged 0] $load]
+    set clock [cells::clock $cell]
     set runs {}
+    set measured {}
     foreach pin $pins {
+        set parameters [case_parameters [lindex $judged 0] $load [reset_pin $cell $pin]]
         set sense [cells::sense $function $inputs $pin]
         set state [lindex [cells::side_states $function $inputs $pin] 0]
-        lassign [cells::output_edges $sense] edge1 edge2
-        lappend runs [list $pin [case_setup $inputs $pin $state $parameters $vdd 1] [list \
-            [ngspice::delay_command cell1 trig rise y $edge1 $vdd] \
-            [ngspice::delay_command cell2 trig fall y $edge2 $vdd] \
-            [ngspice::delay_command reference1 trig rise y_reference $edge1 $vdd] \
-            [ngspice::delay_command reference2 trig fall y_reference $edge2 $vdd]]]
+        set commands {}
+        foreach window {1 2} edge [windows $cell $pin $sense] \
+            reference [cells::output_edges $sense] input {rise fall} {
+            if {$edge ne ""} {
+                lappend commands [ngspice::delay_command cell$window trig $input y $edge $vdd]
+                dict lappend measured $pin cell $window $edge
+            }
+            if {$pin ne $clock} {
+                lappend commands [ngspice::delay_command reference$window trig $input y_reference $reference $vdd]
+                dict lappend measured $pin reference $window $reference
+            }
+        }
+        lappend runs [list $pin [case_setup $inputs $pin $state $parameters $vdd 1] $commands]
     }
     set deckText [deck $cell $corner $inputs 1]
     lassign [session $folder $deckText $corner $cell 1 $runs] results
-    ngspice::require $results $pins {cell1 cell2 reference1 reference2}
     set delays {}
-    foreach pin $pins {
-        set sense [cells::sense $function $inputs $pin]
-        foreach window {1 2} edge [cells::output_edges $sense] {
-            foreach path {cell reference} {
-                dict set delays $path $edge $pin [dict get $results $pin $path$window]
-            }
+    dict for {pin entries} $measured {
+        foreach {path window edge} $entries {
+            ngspice::require $results [list $pin] [list $path$window]
+            dict set delays $path $edge $pin [dict get $results $pin $path$window]
         }
     }
     return $delays
@@ -572,32 +658,389 @@ proc characterise::max_capacitance {corner cell} {
         worst_pins $worst judged_delays $judgedDelays tried $tried about [cells::get $cell about]
 }
 
+# CLOCKED CELLS
+
+# Commands of a case that starts from the DC operating point with every
+# input at its level in levels, then moves each input of toggles through
+# the times given for it, each the 50% point of a ramp of slew in ns.
+proc characterise::sequence_setup {inputs levels toggles stop vdd slew} {
+    variable judged
+    variable constraintStep
+    set ramp [expr {[ngspice::ramp_time $slew] * 1e-9}]
+    set commands {}
+    foreach input $inputs {
+        if {![dict exists $levels $input]} {
+            error "no level for input $input"
+        }
+        set level [dict get $levels $input]
+        set points [list 0 [expr {$level * $vdd}]]
+        set last 0.0
+        if {[dict exists $toggles $input]} {
+            foreach time [dict get $toggles $input] {
+                if {$time - $ramp / 2.0 <= $last} {
+                    error "input $input moves again before its last ramp has ended"
+                }
+                lappend points [expr {$time - $ramp / 2.0}] [expr {$level * $vdd}]
+                set level [expr {1 - $level}]
+                lappend points [expr {$time + $ramp / 2.0}] [expr {$level * $vdd}]
+                set last [expr {$time + $ramp / 2.0}]
+            }
+        }
+        if {$last >= $stop} {
+            error "input $input moves after the end of the case"
+        }
+        lappend commands [pwl_command [string tolower $input] $points]
+    }
+    lappend commands "alter cload [format %.6g [expr {[lindex $judged 1] * 1e-12}]]"
+    lappend commands [format {tran 1p %.6g 0 %.6g} $stop $constraintStep]
+}
+
+# Whether the output read correctly in one case. A high output must be
+# within the share of the supply of its rail at the capture point, and with
+# a nominal delay also cross the middle no later than (1 + pushout) times
+# it. A low output must stay within that share of ground from the clock edge
+# that starts the evaluation to the end of the case. A delay that ngspice
+# could not measure means the output never crossed.
+proc characterise::case_correct {expected measurements vdd {nominal {}}} {
+    variable correctShare
+    variable pushout
+    switch -- $expected {
+        high {set names captured}
+        low {set names peak}
+        default {error "expected output must be high or low: $expected"}
+    }
+    foreach name $names {
+        if {![dict exists $measurements $name]} {
+            error "measurement $name is missing"
+        }
+        if {![string is double -strict [dict get $measurements $name]]} {
+            error "cannot read measurement $name: [dict get $measurements $name]"
+        }
+    }
+    if {$expected eq "low"} {
+        return [expr {[dict get $measurements peak] <= $correctShare * $vdd}]
+    }
+    if {[dict get $measurements captured] < (1 - $correctShare) * $vdd} {
+        return 0
+    }
+    if {$nominal eq ""} {
+        return 1
+    }
+    if {![dict exists $measurements delay]} {
+        return 0
+    }
+    if {![string is double -strict [dict get $measurements delay]]} {
+        error "cannot read measurement delay: [dict get $measurements delay]"
+    }
+    expr {[dict get $measurements delay] <= (1 + $pushout) * $nominal}
+}
+
+# Smallest value that judge, called with a value, finds correct, by
+# bisection between low, where it must be wrong, and high, where it must be
+# correct. Returns that value and every value tried with its verdict.
+proc characterise::bisect {judge low high resolution limit} {
+    set tried {}
+    set verdict [{*}$judge $high]
+    lappend tried $high $verdict
+    if {!$verdict} {
+        error "wrong already at the upper end of the search, [format %.4g $high]"
+    }
+    set verdict [{*}$judge $low]
+    lappend tried $low $verdict
+    if {$verdict} {
+        error "still correct at the lower end of the search, [format %.4g $low]"
+    }
+    set count 0
+    while {$high - $low > $resolution} {
+        if {[incr count] > $limit} {
+            error "search undecided after $limit steps"
+        }
+        set middle [expr {($low + $high) / 2.0}]
+        set verdict [{*}$judge $middle]
+        lappend tried $middle $verdict
+        if {$verdict} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    list $high $tried
+}
+
+# Timing of the cases: the evaluating clock edge, the clock's falling edge
+# and the end of the case, for an evaluate phase of width.
+proc characterise::clock_times {width} {
+    variable constraintLead
+    variable constraintTail
+    set rise $constraintLead
+    set fall [expr {$rise + $width}]
+    list $rise $fall [expr {$fall + $constraintTail}]
+}
+
+# Runs one case in an open session and judges it.
+proc characterise::judge_case {session vdd label setup commands expected {nominal {}}} {
+    set measurements [ngspice::session_case $session char $label $setup $commands delay]
+    case_correct $expected $measurements $vdd $nominal
+}
+
+proc characterise::high_commands {rise capture vdd} {
+    list [ngspice::delay_command delay clk rise y rise $vdd] \
+        [format {meas tran captured find v(y) at=%.6g} $capture]
+}
+
+proc characterise::low_commands {rise stop} {
+    list [format {meas tran peak max v(y) from=%.6g to=%.6g} $rise $stop]
+}
+
+# One setup or hold case of a data pin. offset is the time by which the
+# input moves before the evaluating edge (setup) or after the falling edge
+# (hold), in s.
+proc characterise::constraint_case {context kind edge offset} {
+    set inputs [dict get $context inputs]
+    set clock [dict get $context clock]
+    set pin [dict get $context pin]
+    set vdd [dict get $context vdd]
+    switch -- $kind {
+        setup {set width [dict get $context setup_width]}
+        hold {set width [dict get $context hold_width]}
+        default {error "constraint must be setup or hold: $kind"}
+    }
+    lassign [clock_times $width] rise fall stop
+    set levels [dict get $context levels]
+    dict set levels $clock 0
+    dict set levels $pin [expr {$edge eq "fall"}]
+    set moves [expr {$kind eq "setup" ? $rise - $offset : $fall + $offset}]
+    set toggles [list $clock [list $rise $fall] $pin [list $moves]]
+    set setup [sequence_setup $inputs $levels $toggles $stop $vdd [dict get $context slew]]
+    # a rising input that lands in the evaluation makes the output high, a
+    # falling one leaves it low
+    if {($kind eq "setup") == ($edge eq "rise")} {
+        set expected high
+        set commands [high_commands $rise $fall $vdd]
+    } else {
+        set expected low
+        set commands [low_commands $rise $stop]
+    }
+    list $setup $commands $expected
+}
+
+proc characterise::judge_constraint {session context kind edge nominal offset} {
+    lassign [constraint_case $context $kind $edge $offset] setup commands expected
+    set label $kind/$edge/[dict get $context slew]/[format %.6g [expr {$offset * 1e12}]]
+    set reference [expr {$kind eq "setup" && $edge eq "rise" ? $nominal : ""}]
+    judge_case $session [dict get $context vdd] $label $setup $commands $expected $reference
+}
+
+# Evaluation with the pin high from the start and an evaluate phase of
+# width, read at the falling clock edge.
+proc characterise::high_pulse_case {context width} {
+    set clock [dict get $context clock]
+    set pin [dict get $context pin]
+    lassign [clock_times $width] rise fall stop
+    set levels [dict get $context levels]
+    dict set levels $clock 0
+    dict set levels $pin 1
+    set setup [sequence_setup [dict get $context inputs] $levels [list $clock [list $rise $fall]] \
+        $stop [dict get $context vdd] [dict get $context slew]]
+    list $setup [high_commands $rise $fall [dict get $context vdd]] high
+}
+
+# An evaluation that makes the output high, a precharge of width during
+# which the pin falls with the clock, and an evaluation that must stay low
+# from its first edge.
+proc characterise::low_pulse_case {context width} {
+    set clock [dict get $context clock]
+    set pin [dict get $context pin]
+    lassign [clock_times [dict get $context setup_width]] rise fall
+    set again [expr {$fall + $width}]
+    set stop [expr {$again + [dict get $context setup_width]}]
+    set levels [dict get $context levels]
+    dict set levels $clock 0
+    dict set levels $pin 1
+    set toggles [list $clock [list $rise $fall $again] $pin [list $fall]]
+    set setup [sequence_setup [dict get $context inputs] $levels $toggles $stop \
+        [dict get $context vdd] [dict get $context slew]]
+    list $setup [low_commands $again $stop] low
+}
+
+proc characterise::judge_pulse {session context level width} {
+    lassign [${level}_pulse_case $context $width] setup commands expected
+    set label pulse/$level/[format %.6g [expr {$width * 1e12}]]
+    judge_case $session [dict get $context vdd] $label $setup $commands $expected
+}
+
+# Inputs, levels and widths shared by the cases of a clocked cell's data pin.
+proc characterise::clock_context {corner cell pin} {
+    variable judged
+    set clock [cells::clock $cell]
+    if {$clock eq ""} {
+        error "$cell has no clock"
+    }
+    set inputs [inputs $cell [ports $cell]]
+    if {$pin ni $inputs || $pin eq $clock} {
+        error "$pin is not a data input of $cell"
+    }
+    set function [cells::get $cell function]
+    set states [cells::side_states $function $inputs $pin]
+    if {[llength $states] != 1} {
+        error "data pin $pin of $cell decides the output under [llength $states] states, not one"
+    }
+    dict create inputs $inputs clock $clock pin $pin levels [lindex $states 0] \
+        vdd [dict get [corners::get $corner] vdd] slew [lindex $judged 0] \
+        setup_width [settle_time [lindex $judged 1]]
+}
+
+proc characterise::clock_session {corner cell inputs folder} {
+    set files [dict create deck.sp [deck $cell $corner $inputs] \
+        corner.inc [corners::header $corner [list [netlist $cell]]]]
+    ngspice::open_session $folder [file join [file normalize $folder] deck.sp] $files
+}
+
+# Shortest evaluate and precharge phases, on the data pin whose evaluation
+# is slowest.
+proc characterise::pulse {corner cell} {
+    variable constraintRange
+    variable constraintResolution
+    variable searchLimit
+    set inputs [inputs $cell [ports $cell]]
+    set clock [cells::clock $cell]
+    set pins [lsearch -all -inline -not -exact $inputs $clock]
+    set session [clock_session $corner $cell $inputs [folder $corner $cell pulse]]
+    try {
+        set delays {}
+        foreach pin $pins {
+            set context [clock_context $corner $cell $pin]
+            lassign [high_pulse_case $context [dict get $context setup_width]] setup commands
+            set measurements [ngspice::session_case $session char slowest/$pin $setup $commands]
+            ngspice::require [list $pin $measurements] [list $pin] {delay captured}
+            dict set delays $pin [dict get $measurements delay]
+        }
+        set slowest [lindex [lsort -stride 2 -index 1 -real -decreasing $delays] 0]
+        set context [clock_context $corner $cell $slowest]
+        # the shortest phase that leaves both clock ramps whole
+        set shortest [expr {[ngspice::ramp_time [lindex $characterise::judged 0]] * 1e-9 + $constraintResolution}]
+        set result [dict create cell $cell corner $corner pin $slowest delays $delays]
+        foreach level {high low} {
+            lassign [bisect [list characterise::judge_pulse $session $context $level] \
+                $shortest [expr {4 * $constraintRange}] $constraintResolution $searchLimit] width tried
+            dict set result $level $width
+            dict set result tried_$level $tried
+        }
+    } finally {
+        ngspice::close_session $session
+    }
+    return $result
+}
+
+# Setup to the evaluating edge and hold from the falling edge, for a rising
+# and a falling input, each at the boundary where the output stops reading
+# correctly, and the largest over the slews of constraintSlews. Setup cases
+# evaluate over the settling time, and hold cases over the shortest evaluate
+# phase, so that the hold holds for every legal clock.
+proc characterise::constraints {corner cell pin pulse} {
+    variable constraintRange
+    variable constraintResolution
+    variable constraintSlews
+    variable searchLimit
+    set context [clock_context $corner $cell $pin]
+    dict set context hold_width [dict get $pulse high]
+    set session [clock_session $corner $cell [dict get $context inputs] [folder $corner $cell constraints_$pin]]
+    set result [dict create cell $cell corner $corner pin $pin slews $constraintSlews]
+    try {
+        foreach slew $constraintSlews {
+            dict set context slew $slew
+            lassign [constraint_case $context setup rise $constraintRange] setup commands
+            set measurements [ngspice::session_case $session char nominal/$slew $setup $commands]
+            ngspice::require [list nominal $measurements] nominal {delay captured}
+            set nominal [dict get $measurements delay]
+            dict set result nominal $slew $nominal
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    lassign [bisect [list characterise::judge_constraint $session $context $kind $edge $nominal] \
+                        [expr {-$constraintRange}] $constraintRange $constraintResolution $searchLimit] value tried
+                    dict set result by_slew $slew ${kind}_$edge $value
+                    dict set result tried $slew ${kind}_$edge $tried
+                }
+            }
+        }
+    } finally {
+        ngspice::close_session $session
+    }
+    dict merge $result [largest_constraints [dict get $result by_slew]]
+}
+
+# The largest value of each constraint over the slews, from a dict of
+# slews to constraints.
+proc characterise::largest_constraints {bySlew} {
+    set largest {}
+    foreach name {setup_rise setup_fall hold_rise hold_fall} {
+        set values {}
+        dict for {slew constraints} $bySlew {
+            if {![dict exists $constraints $name]} {
+                error "no $name at slew $slew"
+            }
+            lappend values [dict get $constraints $name]
+        }
+        if {![llength $values]} {
+            error "no constraint at any slew"
+        }
+        dict set largest $name [tcl::mathfunc::max {*}$values]
+    }
+    return $largest
+}
+
 # LEAKAGE
 
 # Leakage power of every input state, in W, keyed by the state as a string
-# of 0 and 1 in input order.
+# of 0 and 1 in input order. With the clock of a clocked cell high, the
+# operating point may find a dynamic node that no evaluation leaves, so
+# those states start reset, raise the clock and are read once settled.
 proc characterise::leakage {corner cell} {
+    variable leakageSettle
     set vdd [dict get [corners::get $corner] vdd]
     set inputs [inputs $cell [ports $cell]]
+    set clock [string tolower [cells::clock $cell]]
     set pins [string tolower $inputs]
     lappend out "Leakage of $cell at $corner"
     lappend out ".include corner.inc"
     lappend out "Vsupply vdd 0 {vdd}"
     foreach pin $pins {
-        lappend out "V$pin $pin 0 0"
+        if {$pin eq $clock} {
+            lappend out "V$pin $pin 0 PWL(0 0 1 0)"
+        } else {
+            lappend out "V$pin $pin 0 0"
+        }
     }
     lappend out "Xcell y [join $pins] vdd 0 $cell"
     lappend out ".end"
     set steps {}
     set count [llength $inputs]
+    set stop [format %.6g $leakageSettle]
+    set from [format %.6g [expr {$leakageSettle * 0.9}]]
     for {set code 0} {$code < (1 << $count)} {incr code} {
         set state [format %0${count}b $code]
         set setup {}
+        set settled 0
         foreach pin $pins value [split $state ""] {
-            lappend setup [format {alter v%s dc=%.6g} $pin [expr {$value * $vdd}]]
+            set level [format %.6g [expr {$value * $vdd}]]
+            if {$pin ne $clock} {
+                lappend setup [format {alter v%s dc=%s} $pin $level]
+            } elseif {$value} {
+                lappend setup [pwl_command $pin [list 0 0 0.1e-9 0 0.15e-9 $vdd 1 $vdd]]
+                set settled 1
+            } else {
+                lappend setup [pwl_command $pin {0 0 1 0}]
+            }
         }
-        lappend setup op
-        lappend steps [list $state $setup {{let leakage = -vsupply#branch} {print leakage}}]
+        if {$settled} {
+            lappend setup "tran 10p $stop 0 50p"
+            set commands [list "meas tran current avg i(vsupply) from=$from to=$stop" \
+                {let leakage = -current} {print leakage}]
+        } else {
+            lappend setup op
+            set commands {{let leakage = -vsupply#branch} {print leakage}}
+        }
+        lappend steps [list $state $setup $commands]
     }
     lassign [session [folder $corner $cell leakage] [join $out \n] $corner $cell 0 $steps] results version
     ngspice::require $results [lmap step $steps {lindex $step 0}] leakage
@@ -639,6 +1082,13 @@ proc characterise::main {arguments} {
         pins {
             puts [cells::function_pins [cells::get [lindex $arguments 1] function]]
         }
+        data_pins {
+            set cell [lindex $arguments 1]
+            set clock [cells::clock $cell]
+            if {$clock ne ""} {
+                puts [lsearch -all -inline -not -exact [cells::function_pins [cells::get $cell function]] $clock]
+            }
+        }
         max_capacitance {
             corners::get $corner
             set result [max_capacitance $corner $cell]
@@ -656,8 +1106,23 @@ proc characterise::main {arguments} {
             set result [arcs $corner $cell $pin [dict get $limit max_capacitance]]
             write_result [folder $corner $cell arcs_$pin.tcl] $result
         }
+        pulse {
+            corners::get $corner
+            set result [pulse $corner $cell]
+            write_result [folder $corner $cell pulse.tcl] $result
+            puts "characterise: $cell $corner min_pulse_width_high\
+                [format %.1f [expr {[dict get $result high] * 1e12}]] ps,\
+                min_pulse_width_low [format %.1f [expr {[dict get $result low] * 1e12}]] ps"
+        }
+        constraints {
+            corners::get $corner
+            set pulse [read_result [folder $corner $cell pulse.tcl] "pulse widths of $cell"]
+            set result [constraints $corner $cell $pin $pulse]
+            write_result [folder $corner $cell constraints_$pin.tcl] $result
+        }
         default {
-            error "usage: characterise.tcl pins CELL | max_capacitance CORNER CELL | leakage CORNER CELL | arcs CORNER CELL PIN"
+            error "usage: characterise.tcl pins CELL | data_pins CELL | max_capacitance CORNER CELL\
+                | leakage CORNER CELL | arcs CORNER CELL PIN | pulse CORNER CELL | constraints CORNER CELL PIN"
         }
     }
 }

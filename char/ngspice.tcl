@@ -120,6 +120,80 @@ proc ngspice::run {folder script {files {}}} {
     return $text
 }
 
+# One ngspice session kept open over a pipe, so that a search can choose
+# each case from the ones before it while the models load only once. The
+# folder is prepared as for run, and every line that ngspice prints is kept
+# in ngspice.log.
+proc ngspice::open_session {folder deck {files {}}} {
+    set spiceinit [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $spiceinit]} {
+        error "kit .spiceinit not found: $spiceinit"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    set folder [file normalize $folder]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $spiceinit $folder
+    dict for {name text} $files {
+        write_file [file join $folder $name] $text
+    }
+
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set failed [catch {open |[list ngspice -p 2>@1] r+} pipe]
+    cd $here
+    if {$failed} {
+        error "ngspice did not start: $pipe"
+    }
+    fconfigure $pipe -buffering line
+    set log [open [file join $folder ngspice.log] w]
+    puts $pipe {set num_threads=1}
+    puts $pipe "source $deck"
+    dict create pipe $pipe log $log path [file join $folder ngspice.log]
+}
+
+# Runs one case in an open session: its setup commands, then its
+# measurements, and returns them as a dict from name to value. The case
+# fails as parse_log fails, and when ngspice ends before the case does.
+proc ngspice::session_case {session tag label setup commands {mayFail {}}} {
+    set pipe [dict get $session pipe]
+    set log [dict get $session log]
+    foreach line [list {*}$setup "echo $tag case $label" {*}$commands "echo $tag end"] {
+        puts $pipe $line
+    }
+    set text {}
+    while 1 {
+        if {[gets $pipe line] < 0} {
+            puts -nonewline $log $text
+            flush $log
+            error "ngspice ended during case $label (log in [dict get $session path])"
+        }
+        append text $line\n
+        if {[string trimright $line] eq "$tag end"} {
+            break
+        }
+    }
+    puts -nonewline $log $text
+    flush $log
+    if {[catch {parse_log $tag $text $mayFail} results]} {
+        error "$results (log in [dict get $session path])"
+    }
+    if {![dict exists $results $label]} {
+        error "case $label is missing from the log (log in [dict get $session path])"
+    }
+    dict get $results $label
+}
+
+proc ngspice::close_session {session} {
+    set pipe [dict get $session pipe]
+    catch {puts $pipe quit}
+    catch {close $pipe}
+    close [dict get $session log]
+}
+
 # Session script that sources a deck and runs each case. A case is a label
 # and a dict of deck parameters; every case reloads the deck with its
 # parameters, runs the deck's own analysis and then the given commands, in

@@ -44,32 +44,144 @@ proc verilog::module {cellGroup source} {
     lappend out "  assign $outputName = [expression [liberty::attribute $output function]];"
     lappend out ""
     lappend out "  specify"
-    set arcs 0
-    foreach timing [liberty::groups $output timing] {
-        set related [liberty::attribute $timing related_pin]
-        if {$related ni $inputs} {
-            error "timing arc of $cell from $related, which is no input"
+    set related {}
+    set clocked 0
+    foreach pin [liberty::groups $cellGroup pin] {
+        if {![catch {liberty::attribute $pin clock} value] && $value eq "true"} {
+            set clocked 1
         }
-        set delays {}
-        foreach edge {rise fall} {
-            set tables [liberty::groups $timing cell_$edge]
-            if {[llength $tables] != 1} {
-                error "arc $related to $outputName of $cell has [llength $tables] cell_$edge tables"
-            }
-            lappend delays [format %.3f [liberty::lookup [lindex $tables 0] {*}$point]]
-        }
-        set polarity [dict get {negative_unate - positive_unate + non_unate ""} \
-            [liberty::attribute $timing timing_sense]]
-        lappend out "    ($related ${polarity}=> $outputName) = ([join $delays {, }]);"
-        incr arcs
     }
-    if {$arcs != [llength $inputs]} {
-        error "$cell has $arcs timing arcs for [llength $inputs] inputs"
+    foreach timing [liberty::groups $output timing] {
+        set pin [liberty::attribute $timing related_pin]
+        if {$pin ni $inputs} {
+            error "timing arc of $cell from $pin, which is no input"
+        }
+        lappend related $pin
+        lappend out [path $timing $pin $outputName "$pin to $outputName of $cell" $clocked]
+    }
+    foreach pin $inputs {
+        if {$pin ni $related} {
+            error "$cell has no timing arc from $pin"
+        }
+    }
+    foreach pin [liberty::groups $cellGroup pin] {
+        lappend out {*}[checks $pin]
     }
     lappend out "  endspecify"
     lappend out "endmodule"
     lappend out "`endcelldefine"
     join $out \n
+}
+
+# The table entry at the stated point, in ns, as Verilog writes it, or
+# nothing where the arc has no such table.
+proc verilog::entry {timing name what} {
+    variable point
+    set tables [liberty::groups $timing $name]
+    if {[llength $tables] > 1} {
+        error "arc $what has [llength $tables] $name tables"
+    }
+    if {![llength $tables]} {
+        return {}
+    }
+    format %.3f [liberty::lookup [lindex $tables 0] {*}$point]
+}
+
+# Specify path of one timing group: an edge-sensitive path from a clock
+# edge, or a plain path with its rise and fall delays. Only a clocked
+# cell's data input may make one output edge alone, with one delay.
+proc verilog::path {timing pin output what clocked} {
+    set type combinational
+    catch {set type [liberty::attribute $timing timing_type]}
+    set rise [entry $timing cell_rise $what]
+    set fall [entry $timing cell_fall $what]
+    switch -- $type {
+        rising_edge {
+            if {$rise eq "" || $fall ne ""} {
+                error "arc $what on the rising edge needs a cell_rise table alone"
+            }
+            return "    (posedge $pin => ($output +: 1'b1)) = $rise;"
+        }
+        falling_edge {
+            if {$fall eq "" || $rise ne ""} {
+                error "arc $what on the falling edge needs a cell_fall table alone"
+            }
+            return "    (negedge $pin => ($output -: 1'b0)) = $fall;"
+        }
+        combinational {}
+        default {
+            error "arc $what has timing_type $type, which is not written"
+        }
+    }
+    set polarity [dict get {negative_unate - positive_unate + non_unate ""} \
+        [liberty::attribute $timing timing_sense]]
+    set delays [lsearch -all -inline -not -exact [list $rise $fall] ""]
+    if {![llength $delays]} {
+        error "arc $what has no cell_rise or cell_fall table"
+    }
+    if {!$clocked} {
+        foreach name {cell_rise cell_fall} delay [list $rise $fall] {
+            if {$delay eq ""} {
+                error "arc $what has 0 $name tables"
+            }
+        }
+    }
+    if {[llength $delays] == 1} {
+        return "    ($pin ${polarity}=> $output) = [lindex $delays 0];"
+    }
+    return "    ($pin ${polarity}=> $output) = ([join $delays {, }]);"
+}
+
+# Value of a scalar constraint table, in ns.
+proc verilog::scalar {table what} {
+    set values [liberty::complex $table values]
+    if {[llength $values] != 1} {
+        error "$what is not one value"
+    }
+    set value [string trim [lindex $values 0]]
+    if {![string is double -strict $value]} {
+        error "cannot read $what: $value"
+    }
+    format %.3f $value
+}
+
+# Setup, hold and width checks of one pin.
+proc verilog::checks {pin} {
+    set name [lindex $pin 1 0]
+    set out {}
+    foreach timing [liberty::groups $pin timing] {
+        set type combinational
+        catch {set type [liberty::attribute $timing timing_type]}
+        if {$type in {combinational rising_edge falling_edge}} {
+            continue
+        }
+        set clock [liberty::attribute $timing related_pin]
+        if {![regexp {^(setup|hold)_(rising|falling)$} $type -> check edge]} {
+            error "pin $name has a $type check, which is not written"
+        }
+        set reference [dict get {rising posedge falling negedge} $edge]
+        foreach {table data} {rise_constraint posedge fall_constraint negedge} {
+            set tables [liberty::groups $timing $table]
+            if {[llength $tables] != 1} {
+                error "$type check of pin $name has [llength $tables] $table tables"
+            }
+            set value [scalar [lindex $tables 0] "$table of $type of pin $name"]
+            if {$check eq "setup"} {
+                lappend out "    \$setup($data $name, $reference $clock, $value);"
+            } else {
+                lappend out "    \$hold($reference $clock, $data $name, $value);"
+            }
+        }
+    }
+    foreach {attribute edge} {min_pulse_width_high posedge min_pulse_width_low negedge} {
+        if {![catch {liberty::attribute $pin $attribute} value]} {
+            if {![string is double -strict $value]} {
+                error "cannot read $attribute of pin $name: $value"
+            }
+            lappend out "    \$width($edge $name, [format %.3f $value]);"
+        }
+    }
+    return $out
 }
 
 proc verilog::main {arguments} {

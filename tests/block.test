@@ -168,4 +168,88 @@ test block-6.3 {a short row fails} -body {
     block::write_csv [file join $blockTest::root build tests block_timing.csv] {{stk typ_1p20V_25C 1.3514}}
 } -returnCodes error -result {timing row has 3 fields: stk typ_1p20V_25C 1.3514}
 
+# CLOCKED GATES
+# OpenSTA times the netlists of tests/cases/block_planted.v from the built
+# Liberty: a domino comparator with one register planted on the rising
+# edge, and a bare domino whose CLK high time is set.
+
+testConstraint planted [expr {[auto_execok sta] ne "" && [file isfile [file join $blockTest::root build lib unstak_typ_1p20V_25C.lib]]}]
+
+proc blockTest::planted {high} {
+    variable root
+    set out [file join $root build tests block_planted [format %.4f $high]]
+    file delete -force $out
+    file mkdir $out
+    set ::env(PLANTED_ROOT) $root
+    set ::env(PLANTED_OUT) $out
+    set ::env(PLANTED_HIGH) $high
+    exec sta -no_init -no_splash -exit [file join $root tests cases block_planted.tcl] 2>@1
+    return $out
+}
+
+# min_pulse_width_high of the domino in the built typical Liberty, in ns
+proc blockTest::domino_high {} {
+    variable root
+    source [file join $root char liberty.tcl]
+    set library [liberty::parse [ngspice::read_file [file join $root build lib unstak_typ_1p20V_25C.lib] Liberty]]
+    set cell [liberty::named $library cell UNSTAK_OR8_DFT_X1]
+    liberty::attribute [liberty::named $cell pin CLK] min_pulse_width_high
+}
+
+proc blockTest::path_text {clock edge} {
+    return "Startpoint: r\nEndpoint: g\nPath Type: max\n\n   0.0000    0.0000   clock $clock ($edge edge)\n\
+   0.1000    0.1000 ^ g/A (cell)\n             0.1000   data arrival time\n\n\
+   1.0000    1.0000   clock clk (rise edge)\n             1.0000   data required time\n\
+             0.9000   slack (MET)\n"
+}
+
+test block-7.1 {an inverted clock's rising edge launches on the falling edge, in both orders} -body {
+    list [lmap text [list [blockTest::path_text clk' rise] [blockTest::path_text clk fall]] {
+        block::launch_edge [lindex [block::parse_paths $text] 0]
+    }] [lmap text [list [blockTest::path_text clk rise] [blockTest::path_text clk' fall]] {
+        block::launch_edge [lindex [block::parse_paths $text] 0]
+    }]
+} -result {{fall fall} {rise rise}}
+
+test block-7.2 {the planted rising-edge register is the only launch found, and it is found} -constraints planted -body {
+    set paths [block::parse_paths [block::read_report [file join [blockTest::planted 1.0] launch.rpt]]]
+    lsort -unique [lmap launch [block::rising_launches $paths] {lindex $launch 0}]
+} -result rising_reg
+
+test block-7.3 {a path without a launch clock fails} -body {
+    block::launch_edge {startpoint r clocks {{required clk rise 1.0}}}
+} -returnCodes error -result {the path from r has no launch clock edge}
+
+test block-7.4 {a domino pulse 1 ps short of min_pulse_width_high fails} -constraints planted -body {
+    set high [expr {[blockTest::domino_high] - 0.001}]
+    block::pulses_met [block::parse_pulses [block::read_report [file join [blockTest::planted $high] pulse.rpt]]]
+} -returnCodes error -match glob -result {pulse width high at gate/CLK is * ns against * ns}
+
+test block-7.5 {a domino pulse 1 ps over min_pulse_width_high passes} -constraints planted -body {
+    set high [expr {[blockTest::domino_high] + 0.001}]
+    block::pulses_met [block::parse_pulses [block::read_report [file join [blockTest::planted $high] pulse.rpt]]]
+} -result {}
+
+test block-7.6 {a pulse width report without a check fails} -body {
+    block::parse_pulses "\n\n"
+} -returnCodes error -result {no check in the pulse width report}
+
+test block-7.7 {a pulse width report cut off before its slack fails} -body {
+    block::parse_pulses "Pin: g/CLK\nCheck: sequential_clock_pulse_width\n             0.2149   required pulse width (high)\n             0.2140   actual pulse width\n"
+} -returnCodes error -result {check 1 of the pulse width report has no slack}
+
+test block-7.8 {a garbled pulse width line fails} -body {
+    block::parse_pulses "Pin: g/CLK\nCheck: sequential_clock_pulse_width\n             0.2149   required pulse width (sideways)\n"
+} -returnCodes error -result {cannot read line 3 of the pulse width report:              0.2149   required pulse width (sideways)}
+
+test block-7.9 {a slack that disagrees with its widths fails} -body {
+    block::parse_pulses "Pin: g/CLK\nCheck: sequential_clock_pulse_width\n             0.2149   required pulse width (high)\n             0.2140   actual pulse width\n             0.0009   slack (MET)\n"
+} -returnCodes error -result {check 1 of the pulse width report has slack 0.0009 against -0.0009}
+
+test block-7.10 {the worse of two pulse checks fails in either order} -body {
+    set met {pin a level low required 0.3 actual 1.0 slack 0.7}
+    set short {pin b level high required 0.2149 actual 0.2148 slack -0.0001}
+    list [catch {block::pulses_met [list $met $short]}] [catch {block::pulses_met [list $short $met]}]
+} -result {1 1}
+
 cleanupTests

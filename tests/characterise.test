@@ -91,37 +91,78 @@ test characterise-1.4 {a max_capacitance under the smallest kit load fails} -bod
 
 test characterise-1.5 {case ramp is the slew over 0.6, and the step shrinks with the load} -body {
     list [characterise::case_parameters 0.0966 0.0234] [characterise::case_parameters 2.5074 0.3]
-} -result {{ramp 1.61e-10 load 2.34e-14 width 2.936e-09 maxstep 7.34e-12} {ramp 4.179e-09 load 3e-13 width 1.4e-08 maxstep 1e-11}}
+} -result {{ramp 1.61e-10 load 2.34e-14 width 2.936e-09 maxstep 7.34e-12 lead 1e-10 reset {}} {ramp 4.179e-09 load 3e-13 width 1.4e-08 maxstep 1e-11 lead 1e-10 reset {}}}
 
 test characterise-1.6 {case windows follow the ramps} -body {
-    lmap time [characterise::case_times {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12}] {format %.3g $time}
+    lmap time [characterise::case_times {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {}}] {format %.3g $time}
 } -result {1e-10 2.2e-09 4.3e-09 4.4e-09}
 
 test characterise-1.7 {case set-up ramps the pin and the trigger and holds the side inputs} -body {
-    characterise::case_setup {A B} B {A 1} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12} 1.2
+    characterise::case_setup {A B} B {A 1} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {}} 1.2
 } -result {{alter @vtrig[pwl] = [ 0 0 1e-10 0 2e-10 1.2 2.2e-09 1.2 2.3e-09 0 ]} {alter @va[pwl] = [ 0 1.2 1 1.2 ]} {alter @vb[pwl] = [ 0 0 1e-10 0 2e-10 1.2 2.2e-09 1.2 2.3e-09 0 ]} {alter cload 1e-15} {tran 1p 4.4e-09 0 5e-12}}
 
+test characterise-1.9 {a clocked cell's case raises the clock before the lead and holds it} -body {
+    lrange [characterise::case_setup {CLK A} A {CLK 1} \
+        {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 6e-10 reset CLK} 1.2] 0 2
+} -result {{alter @vtrig[pwl] = [ 0 0 6e-10 0 7e-10 1.2 2.7e-09 1.2 2.8e-09 0 ]} {alter @vclk[pwl] = [ 0 0 1e-10 0 1.5e-10 1.2 1 1.2 ]} {alter @va[pwl] = [ 0 0 6e-10 0 7e-10 1.2 2.7e-09 1.2 2.8e-09 0 ]}}
+
+test characterise-1.10 {a data pin of a clocked cell starts after a reset, and its clock does not} -body {
+    list [dict get [characterise::case_parameters 0.0966 0.0234 [characterise::reset_pin UNSTAK_OR8_DFT_X1 A]] reset] \
+        [characterise::reset_pin UNSTAK_OR8_DFT_X1 CLK] [characterise::reset_pin UNSTAK_NAND8_STK_X1 A]
+} -result {CLK {} {}}
+
+test characterise-1.11 {a clock arc has both output edges and a data arc of a clocked cell the rising one} -body {
+    list [characterise::windows UNSTAK_OR8_DFT_X1 CLK positive_unate] \
+        [characterise::windows UNSTAK_OR8_DFT_X1 A positive_unate] \
+        [characterise::windows UNSTAK_NAND8_STK_X1 A negative_unate]
+} -result {{rise fall} {rise {}} {fall rise}}
+
+test characterise-1.12 {the domino's clock decides Y in 255 states, sampled to 15} -body {
+    set inputs {CLK A B C D E F G H}
+    set function [cells::get UNSTAK_OR8_DFT_X1 function]
+    set states [cells::side_states $function $inputs CLK]
+    set sample [cells::sample_states $states 16]
+    list [llength $states] [llength $sample] [lindex $sample 0] [lindex $sample end]
+} -result {255 15 {A 0 B 0 C 0 D 0 E 0 F 0 G 0 H 1} {A 1 B 1 C 1 D 1 E 1 F 1 G 1 H 1}}
+
+test characterise-1.13 {a sample that cannot fit its limit fails} -body {
+    set states [cells::side_states [cells::get UNSTAK_OR8_DFT_X1 function] {CLK A B C D E F G H} CLK]
+    cells::sample_states $states 14
+} -returnCodes error -result {a sample of the side states holds 15 states, more than 14}
+
+test characterise-1.14 {a combinational cell has no clock} -body {
+    list [cells::clock UNSTAK_NAND8_STK_X1] [cells::clock UNSTAK_OR8_DFT_X1]
+} -result {{} CLK}
+
 test characterise-1.8 {a side input without a level fails} -body {
-    characterise::case_setup {A B} B {} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12} 1.2
+    characterise::case_setup {A B} B {} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {}} 1.2
 } -returnCodes error -result {no level for input A}
 
 # SETTLING
 
 test characterise-2.1 {an output 1.9% from its rail has settled} -body {
-    characterise::settled p {level1 0.0228 level2 1.1772} negative_unate 1.2
+    characterise::settled p {level1 0.0228 level2 1.1772} {fall rise} 1.2
 } -result {}
 
 test characterise-2.2 {an output just past 2% from its falling rail fails} -body {
-    characterise::settled p {level1 0.0241 level2 1.2} negative_unate 1.2
+    characterise::settled p {level1 0.0241 level2 1.2} {fall rise} 1.2
 } -returnCodes error -result {output at 0.0241 V, not settled at the end of window 1 of case p}
 
 test characterise-2.3 {an output just past 2% from its rising rail fails} -body {
-    characterise::settled p {level1 0.0 level2 1.1759} negative_unate 1.2
+    characterise::settled p {level1 0.0 level2 1.1759} {fall rise} 1.2
 } -returnCodes error -result {output at 1.1759 V, not settled at the end of window 2 of case p}
 
 test characterise-2.4 {a positive unate arc rises in the first window} -body {
-    characterise::settled p {level1 0.0 level2 0.0} positive_unate 1.2
+    characterise::settled p {level1 0.0 level2 0.0} {rise fall} 1.2
 } -returnCodes error -result {output at 0.0000 V, not settled at the end of window 1 of case p}
+
+test characterise-2.5 {a data arc of a clocked cell keeps its output high after the falling input} -body {
+    characterise::settled p {level1 1.2 level2 1.1772} {rise {}} 1.2
+} -result {}
+
+test characterise-2.6 {a data arc of a clocked cell whose output falls back fails} -body {
+    characterise::settled p {level1 1.2 level2 0.0} {rise {}} 1.2
+} -returnCodes error -result {output at 0.0000 V, not settled at the end of window 2 of case p}
 
 # FIGURES
 
@@ -132,7 +173,7 @@ proc characteriseTest::figures {sense} {
         delay1 1e-10 slew1 2e-10 delay2 3e-10 slew2 4e-10
         supply1 -1e-14 supply2 -4e-14 input1 -5e-15 input2 4e-15
         current0 -1e-6 current1 -1e-6 current2 -1e-6
-    } $sense {ramp 1e-10 load 2e-14 width 2e-09 maxstep 5e-12} 1.2
+    } [cells::output_edges $sense] {ramp 1e-10 load 2e-14 width 2e-09 maxstep 5e-12 lead 1e-10 reset {}} 1.2
 }
 
 test characterise-3.1 {a negative unate arc falls on the rising input} -body {
