@@ -896,6 +896,22 @@ proc characterise::clock_session {corner cell inputs folder} {
     ngspice::open_session $folder [file join [file normalize $folder] deck.sp] $files
 }
 
+# Pin of the largest delay in a dict from pin to delay; of equal delays the
+# first is kept.
+proc characterise::slowest_pin {delays} {
+    set slowest {}
+    dict for {pin delay} $delays {
+        if {$slowest eq "" || $delay > $largest} {
+            set slowest $pin
+            set largest $delay
+        }
+    }
+    if {$slowest eq ""} {
+        error "no delay to pick the slowest pin from"
+    }
+    return $slowest
+}
+
 # Shortest evaluate and precharge phases, on the data pin whose evaluation
 # is slowest.
 proc characterise::pulse {corner cell} {
@@ -915,7 +931,7 @@ proc characterise::pulse {corner cell} {
             ngspice::require [list $pin $measurements] [list $pin] {delay captured}
             dict set delays $pin [dict get $measurements delay]
         }
-        set slowest [lindex [lsort -stride 2 -index 1 -real -decreasing $delays] 0]
+        set slowest [slowest_pin $delays]
         set context [clock_context $corner $cell $slowest]
         # the shortest phase that leaves both clock ramps whole
         set shortest [expr {[ngspice::ramp_time [lindex $characterise::judged 0]] * 1e-9 + $constraintResolution}]

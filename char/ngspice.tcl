@@ -77,11 +77,9 @@ proc ngspice::model_folder {} {
 
 # SESSION
 
-# Run one ngspice session in a fresh run folder and return its log. The kit
-# .spiceinit is copied into the folder because ngspice reads it from the
-# working directory, and it needs PDK to name the kit. files is a dict from
-# file name to text, written into the folder first for the deck to include.
-proc ngspice::run {folder script {files {}}} {
+# A fresh run folder holding the kit's .spiceinit and the given files, a
+# dict from file name to text. Returns its full path.
+proc ngspice::prepare_folder {folder files} {
     set spiceinit [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file isfile $spiceinit]} {
         error "kit .spiceinit not found: $spiceinit"
@@ -89,7 +87,6 @@ proc ngspice::run {folder script {files {}}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not installed"
     }
-
     set folder [file normalize $folder]
     file delete -force $folder
     file mkdir $folder
@@ -99,6 +96,15 @@ proc ngspice::run {folder script {files {}}} {
         puts -nonewline $stream $text
         close $stream
     }
+    return $folder
+}
+
+# Run one ngspice session in a fresh run folder and return its log. The kit
+# .spiceinit is copied into the folder because ngspice reads it from the
+# working directory, and it needs PDK to name the kit. files is a dict from
+# file name to text, written into the folder first for the deck to include.
+proc ngspice::run {folder script {files {}}} {
+    set folder [prepare_folder $folder $files]
     set commands [file join $folder session.cmd]
     set log [file join $folder ngspice.log]
     set stream [open $commands w]
@@ -125,21 +131,7 @@ proc ngspice::run {folder script {files {}}} {
 # folder is prepared as for run, and every line that ngspice prints is kept
 # in ngspice.log.
 proc ngspice::open_session {folder deck {files {}}} {
-    set spiceinit [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $spiceinit]} {
-        error "kit .spiceinit not found: $spiceinit"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not installed"
-    }
-    set folder [file normalize $folder]
-    file delete -force $folder
-    file mkdir $folder
-    file copy $spiceinit $folder
-    dict for {name text} $files {
-        write_file [file join $folder $name] $text
-    }
-
+    set folder [prepare_folder $folder $files]
     set ::env(PDK) ihp-sg13g2
     set here [pwd]
     cd $folder

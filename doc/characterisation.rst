@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The library's Liberty comes from our own ngspice-45 runs on the netlist that ``signoff extract`` writes for each cell, at typ_1p20V_25C and slow_1p08V_125C. ``make lib`` writes ``build/lib/unstak_CORNER.lib``, ``make verilog`` writes one Verilog model per cell from the typical Liberty, and both are committed under ``lib/`` and ``verilog/``. The characteriser handles combinational cells. Clocked arcs come with the first clocked cell. UNSTAK_NAND8_STK_X1 is the only characterised cell so far.
+The library's Liberty comes from our own ngspice-45 runs on the netlist that ``signoff extract`` writes for each cell, at typ_1p20V_25C and slow_1p08V_125C. ``make lib`` writes ``build/lib/unstak_CORNER.lib``, ``make verilog`` writes one Verilog model per cell from the typical Liberty, and both are committed under ``lib/`` and ``verilog/``. The characterised cells are UNSTAK_NAND8_STK_X1 and the footed domino UNSTAK_OR8_DFT_X1, the first clocked cell.
 
 Flow
 ----
@@ -21,6 +21,12 @@ Flow
    * - delay, slew, energy and input charge over the grid, per input
      - ``char/characterise.tcl arcs CORNER CELL PIN``
      - ``build/char/CORNER/CELL/arcs_PIN.tcl``
+   * - pulse widths of a clocked cell
+     - ``char/characterise.tcl pulse CORNER CELL``
+     - ``build/char/CORNER/CELL/pulse.tcl``
+   * - setup and hold of each data pin of a clocked cell
+     - ``char/characterise.tcl constraints CORNER CELL PIN``
+     - ``build/char/CORNER/CELL/constraints_PIN.tcl``
    * - Liberty of a corner
      - ``char/liberty.tcl CORNER CELL ...``
      - ``build/lib/unstak_CORNER.lib``
@@ -42,7 +48,8 @@ Measurements
 - Each arc takes the slowest side state that it allows. Every NAND8 input decides Y only with the other seven high, so the arcs carry no ``when``.
 - Internal energy is the supply's energy in the window of one input edge, less the leakage over the window and, on a rising output, less the load's C V². It is written in pJ in the kit's ``rise_power`` and ``fall_power`` tables.
 - Pin capacitance is the charge that the input source delivers over its swing at the judged point, on each edge, with the output switching.
-- Leakage is taken in all 256 states with ``op``, and only from the cell's own supply. ``cell_leakage_power`` is their mean, and 16 states are written as ``leakage_power`` groups: all inputs high, all low, each input low alone, and the first two to seven inputs low.
+- Leakage is taken in every input state with ``op``, and only from the cell's own supply. ``cell_leakage_power`` is their mean, and a sample is written as ``leakage_power`` groups: all inputs high, all low, each input low alone, and the first two to n-1 inputs low (16 groups for the stack, 18 for the domino, whose CLK counts as a ninth input).
+- With CLK high and every data input low, the domino's operating point can settle on a ``dyn`` node between the rails that no evaluation leaves (7.4 nW at tt instead of 0.26 nW, in a run of the leakage step with ``op`` alone before commit 4ac3886). Every state of a clocked cell with its clock high is therefore a transient instead. The clock rises from 0.1 to 0.15 ns out of the reset, and the supply current is averaged from 36 to 40 ns. In runs of the leakage step at tt with the average taken at 20, 40 and 60 ns, before commit 4ac3886, the all-high state read 3% under its operating point at 20 ns, and the mean over all 512 states moved by 0.5% from 20 to 60 ns.
 
 Grid and max_capacitance
 ------------------------
@@ -71,10 +78,53 @@ The extracted cell therefore still meets the sizing rule of the static stacks at
 
 Against the kit's own sg13g2_nand4_1 at the same point, from the kit's Liberty, the worst arc is slower by about 5% at both corners, with a faster output slew (``reports/liberty_nand8_stk_x1.md``).
 
+Clocked cells
+-------------
+
+A clocked cell's characterisation follows the domino's timing model. CLK is a clock pin, and its arcs are taken like a combinational input whose rising edge is the evaluation (``rising_edge``, Y rises) and whose falling edge the reset (``falling_edge``, Y falls). CLK decides Y in 255 side states of the data inputs. The slowest of a sample of 15 is kept for each edge: every state with one input high, and the first state in counting order with two to eight inputs high.
+
+A data input rising while CLK is high makes Y rise, so each data pin also has a ``combinational``, ``positive_unate`` arc with ``cell_rise`` and ``rise_transition`` only, as the ``liberty`` check asks. Its case starts from the reset, so CLK rises at 0.1 ns and the input's first edge waits until 0.6 ns. A falling input then leaves Y high, which is what the settling check expects in the second window.
+
+Setup to the rising edge (``setup_rising``) and hold from the falling edge (``hold_falling``) are scalars for a rising and a falling input. ``min_pulse_width_high`` and ``min_pulse_width_low`` are attributes of CLK. All are taken into the judged 23.4 fF with a largest time step of 2.5 ps. Each is the boundary found by bisection to 1 ps in one ngspice session, which Tcl drives over a pipe so that the models load once. The value written is the last one that read correctly. Y reads correctly when it is in one of these conditions:
+
+- A high Y is within 10% of the supply at the falling CLK edge (the capture point of the bank). For a rising setup it must also cross the middle no more than 10% after its delay with the input settled.
+- A low Y stays within 10% of ground from the rising CLK edge to 1 ns after the falling one, so a glitch is a violation too.
+
+Setup and hold are bisected with CLK and the input both at the kit's fastest slew (0.0186 ns) and both at the judged slew (0.0966 ns), and the larger value is written. The slew matters. With slow edges the footer turns on late and a falling input starts to fall early, so at 0.0966 ns an input may fall 128 ps after CLK at tt, against 64 ps at 0.0186 ns. Slower slews than 0.0966 ns are not covered, and there the rising setup grows (-14.6 ps at the fastest slew, -2.9 ps at the judged one, for A at tt). Setup cases evaluate for the settling time of the judged load (2.94 ns). Hold cases evaluate for ``min_pulse_width_high``, the shortest legal evaluation, because a falling input may let go once ``dyn`` has discharged and that point is fixed to the rising edge. Measured from the falling edge, the hold therefore holds for any longer evaluation. ``min_pulse_width_high`` is the shortest evaluation that brings Y high with the slowest input alone high. ``min_pulse_width_low`` is the shortest reset after an evaluation with that input high (the input falls with CLK) that keeps Y low through the next evaluation with every input low. Both pulse widths are taken at the judged slew only.
+
+.. list-table:: UNSTAK_OR8_DFT_X1, largest value over the pins (``make lib`` in the CI run of commit 4ac3886, in ps)
+   :header-rows: 1
+
+   * - Corner
+     - setup rise
+     - setup fall
+     - hold rise
+     - hold fall
+     - min_pulse_width_high
+     - min_pulse_width_low
+   * - typ_1p20V_25C
+     - -2.9
+     - -63.5
+     - -54.7
+     - 1.0
+     - 215.0
+     - 314.6
+   * - slow_1p08V_125C
+     - -18.6
+     - -96.7
+     - -89.8
+     - -24.4
+     - 328.9
+     - 483.3
+
+The constraints are negative because the footer and the keeper give the cell time. A falling input that still overlaps the rising CLK by up to 64 ps at tt lets ``dyn`` droop but not trip Y, and the keeper restores it. An input that falls 0.1 ns after CLK rises is a violation at the fastest slew, and own test constraint-4.1 holds the characteriser to that. At the judged slew alone it would not be (``dyn`` droops to 0.878 V and Y peaks at 2.7 mV in a probe of the setup case at tt before commit 4ac3886), which is why the faster slew is taken too.
+
+``signoff``'s ``arcs`` check simulates the CLK and data arcs, capacitances, leakage and the CLK energy, and passes them for the domino. It notes that it simulates no setup or hold of this cell, because no allowed input sequence shows them, and no ``min_pulse_width``. Those figures rest on our own tests, and ``signoff/pending`` holds a row that starts with 'tool:' for them.
+
 Verilog
 -------
 
-Each model is a continuous assignment of the Liberty function and one specify path per input. The rise and fall delays of a path are its ``cell_rise`` and ``cell_fall`` at 0.0966 ns and 23.4 fF in the typical Liberty.
+Each model is a continuous assignment of the Liberty function and one specify path per input. The rise and fall delays of a path are its ``cell_rise`` and ``cell_fall`` at 0.0966 ns and 23.4 fF in the typical Liberty. A clocked cell's CLK arcs are edge-sensitive paths, ``(posedge CLK => (Y +: 1'b1))`` and ``(negedge CLK => (Y -: 1'b0))``, each with its one delay, and a data path that only rises has one delay too. Its setup and hold become ``$setup`` and ``$hold`` against the CLK edge that the Liberty names, and its pulse widths ``$width``, all with the Liberty's values, negative ones included. The ``liberty`` check's ``specify`` item compares them with the Liberty and passes.
 
 Checks of our own
 -----------------
@@ -107,6 +157,12 @@ Checks of our own
      - 2%
    * - max_capacitance search, worst pins, slowest side state, grid, settling, Liberty and LEF reading, Verilog delays
      - limit, order and garbled-input cases in ``tests/characterise.test``, ``tests/liberty.test``, ``tests/verilog.test`` and ``tests/compare.test``
+     -
+   * - setup of A on its falling edge, and ``min_pulse_width_low``, UNSTAK_OR8_DFT_X1 at tt
+     - a second deck with its own sources (``tests/cases/second_constraint.sp``), run 5 ps to either side of the Liberty's value
+     - correct on the safe side, wrong on the other
+   * - bisection, verdicts, clocked cases
+     - a boundary just inside and just past each end of the search, a search past its step limit, a level just past 10% and a delay just past 10% each way, missing and garbled measurements, in ``tests/constraints.test``
      -
 
 In ``tclsh tests/all.tcl`` after ``make lib``, the RC cell's delays and slews came within 0.02% of the hand calculation, its fall capacitance within 0.5%, and the second simulations of pin H within 0.01% for slew, 0.2% and 2.3% for the falling and rising energy, 1.4% for the rise capacitance and 0.01% for leakage. The second simulations of pin H run at the typical corner only. The constant-current deck first gave 2.83 fF against 4.58 fF. Its 1T resistor, which only gives the pin a DC path, let the gate's few pA of leakage lift the pin before the ramp, and 1G fixed it.

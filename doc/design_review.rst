@@ -44,7 +44,7 @@ First review
      - With ``setup_falling`` and ``hold_rising`` only, an input that falls 0.5 ns into evaluation meets its check with 5 ns of slack while the charge it already moved gives a false match.
      - medium
      - ``setup_rising`` with rise and fall constraints on the DFT and accumulation cells, ``hold_falling`` on DFT, ``hold_rising`` to the end of the pulse on the accumulation cells, and the monotonic A to Y arc with ``setup_falling`` only on DFL.
-     - A characteriser test with an input falling 0.1 ns after CLK rises, and ``arcs`` (the characteriser has no clocked arcs yet).
+     - UNSTAK_OR8_DFT_X1 carries ``setup_rising`` and ``hold_falling`` with rise and fall constraints at both corners (``make lib``). Own test constraint-4.1 runs an input falling 0.1 ns after CLK rises and finds it a violation at the fastest slew, and ``tests/constraints.test`` holds the bisection. ``arcs`` does not simulate constraints of this cell, so a 'tool:' row in ``signoff/pending`` stands for it. The accumulation and DFL constraints come with those cells.
    * - R7
      - At the skewed corners the accumulation window differs by more than a decade (0.43 to 0.87 ns at fs, 24.6 to 94.8 ns at sf), so one CLK high time gives zero yield at one of them before mismatch.
      - medium
@@ -89,12 +89,12 @@ These cases were found by reading the plan. Each was run in the shortest probe t
      - A domino input launched from a rising-edge flip-flop can fall after CLK rises. The old 1 has already discharged the dynamic node, so Y stays 1 (probe ``benches/probes/domino_late_fall.sp``: Y holds 1.2 V with A falling 0.1 or 0.2 ns after the edge). The planned checks miss it. ``setup_rising`` of DFT is checked against the next rising edge and ``hold_falling`` against the previous falling edge, and DFL has constraints for rising inputs only.
      - high
      - DFL gets a ``setup_rising`` constraint for falling inputs. The block's timing script fails on any path from a rising-edge register to a domino input, and the datasheets state that rule.
-     - The characteriser's late-fall test and the block's timing script (neither written yet).
+     - The block's timing script fails any path from a rising-edge register to a clocked cell's input, with a planted register in own test block-7.2, and the routed bank has none (``make block``). DFL's ``setup_rising`` comes with that cell.
    * - S3
      - The evaluate pulse is CLK AND NOT(delayed CLK). With CLK low for only 1.5 ns at ss, the delayed clock has not fallen when CLK rises, so the pulse starts 0.50 ns late and is 1.55 ns wide instead of 2.09 ns. That is below the 1.8 ns lower end of the ss window (probe ``benches/probes/evaluate_pulse_short_low.sp``). Nothing in the timing model limits the low time.
      - high
      - Characterise ``min_pulse_width_low`` and ``min_pulse_width_high`` for every clocked cell (accumulation pulse and domino precharge), write them to Liberty and Verilog, and make the block's timing run fail on a violation.
-     - ``arcs`` on the pulse-width constraints and the block's timing run (neither built yet).
+     - ``min_pulse_width_high`` and ``_low`` of UNSTAK_OR8_DFT_X1 at both corners (``make lib``, bisected by the characteriser, with a second simulation of the low width in constraint-5.2), and the block's timing script, which fails a pulse 1 ps short in own test block-7.4. ``arcs`` does not simulate pulse widths. The accumulation cell's widths come with its layout.
    * - S4
      - After the evaluate pulse the accumulation cells ignore their inputs until CLK falls, but the Liberty function ``!(CLK&A&...&H)`` and the Verilog written from it follow them. An input that rises after the pulse, as ``hold_rising`` allows, gives a passing gate-level simulation while the silicon keeps the old result. This is a modelling case and was not simulated.
      - high

@@ -112,6 +112,40 @@ At 23.4 fF and an input slew of 0.0966 ns the schematic gives these worst delays
 
 The evaluate edge is slightly faster than the kit path's rising edge. The kit path's falling edge has no counterpart in the domino, whose falling edge is the precharge and lies off the evaluate path.
 
+Timing
+------
+
+The Liberty times the cell as the domino it is (Characterisation, section Clocked cells). CLK is a clock pin with a ``rising_edge`` arc for the evaluation and a ``falling_edge`` arc for the precharge. Each input has a rising ``combinational`` arc, because an input that rises during evaluation still discharges ``dyn``, and ``setup_rising`` and ``hold_falling`` constraints for both of its edges. ``min_pulse_width_high`` and ``_low`` bound the two phases. ``signoff`` runs ``logic`` with ``precharge = "!CLK"``, so inputs only rise while CLK is high, and ``logic``, ``liberty`` and ``arcs`` pass for the cell at both corners.
+
+.. list-table:: At 0.0966 ns and 23.4 fF, worst over the inputs (``lib/``, from ``make lib`` in the CI run of commit 4ac3886, in ps)
+   :header-rows: 1
+
+   * - Corner
+     - CLK to Y rise
+     - CLK to Y fall
+     - input to Y rise
+     - setup rise / fall
+     - hold rise / fall
+     - pulse high / low
+   * - typ_1p20V_25C
+     - 157.3
+     - 271.9
+     - 159.7
+     - -2.9 / -63.5
+     - -54.7 / 1.0
+     - 215.0 / 314.6
+   * - slow_1p08V_125C
+     - 240.9
+     - 411.0
+     - 235.0
+     - -18.6 / -96.7
+     - -89.8 / -24.4
+     - 328.9 / 483.3
+
+Inputs must not change while CLK is high. The setup and hold allow a short overlap at each edge, but no static check sees an input that a rising-edge register launches into the evaluation (review case S2). In a block the inputs must be launched on the falling edge, and the bank's timing script fails any path that is not.
+
+``max_capacitance`` follows the stack's rule against two sg13g2_nor4_1 into sg13g2_nand2_1. The cell's worst delay stays under 0.66 times the kit path's up to 300 fF at both corners, so ``max_capacitance`` is the kit's largest load, 0.3 pF.
+
 Layout
 ------
 

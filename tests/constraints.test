@@ -161,6 +161,14 @@ test constraint-3.5 {a slew without one of the constraints fails} -body {
     characterise::largest_constraints {0.0186 {setup_rise 0 setup_fall 0 hold_rise 0}}
 } -returnCodes error -result {no hold_fall at slew 0.0186}
 
+test constraint-3.6 {the slowest pin of the pulse widths is found in both orders} -body {
+    list [characterise::slowest_pin {A 1.5e-10 B 1.6e-10}] [characterise::slowest_pin {B 1.6e-10 A 1.5e-10}]
+} -result {B B}
+
+test constraint-3.7 {no delay gives no slowest pin} -body {
+    characterise::slowest_pin {}
+} -returnCodes error -result {no delay to pick the slowest pin from}
+
 # THE DOMINO ON ITS EXTRACTED NETLIST
 
 testConstraint extracted [file isfile [file join $constraintTest::root build extracted UNSTAK_OR8_DFT_X1.spice]]

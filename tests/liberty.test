@@ -36,9 +36,15 @@ test liberty-1.2 {four inputs give every state} -body {
     llength [lsort -unique [liberty::leakage_sample 4]]
 } -result 16
 
-test liberty-1.3 {nine inputs give more states than the limit and fail} -body {
-    liberty::leakage_sample 9
-} -returnCodes error -result {9 inputs give 18 sampled leakage states, more than 16}
+# A clocked cell counts its clock as an input, so the domino's nine inputs
+# give 18 states, the limit.
+test liberty-1.3 {ten inputs give more states than the limit and fail} -body {
+    liberty::leakage_sample 10
+} -returnCodes error -result {10 inputs give 20 sampled leakage states, more than 18}
+
+test liberty-1.3.1 {nine inputs give the limit of 18 states} -body {
+    llength [lsort -unique [liberty::leakage_sample 9]]
+} -result 18
 
 test liberty-1.4 {when string of a sampled state} -body {
     liberty::state_when {A B C} 101
