@@ -130,3 +130,25 @@ The new stages, as printed inside that run:
 Run alone afterwards in the same clone, the new test files took 21.3 s (`tests/dft_fmin.test`), 5.4 s (`tests/dft_sizing.test`) and 19.4 s (`tests/dft_second.test`), most of it in their ngspice runs.
 
 The sizing bench runs beside the stack cell's sizing bench (about 150 s on one core), so it does not lengthen the 8-core run. Its longest sessions are the delays at half the time step, 32 s at tt and 36 s at ss. With drc, abutment, lvs, pex, lef and original on a second drawn cell, the drawn checks took 12 to 21 s each, against 13 to 14 s for one cell.
+
+## Clocked characterisation of UNSTAK_OR8_DFT_X1 and its comparator
+
+The run below was made on 2026-12-20 from a fresh clone of commit 32c5a9b, with an empty HOME, on the same 8-core machine.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` (`make -j8 test`) | 8 | 18 min 15 s |
+
+It ended with `514 passed, 0 failed` (one listed miss, ca-design-2.2) and `SIGNOFF OPEN`, and left the clone as committed. Inside it, the flow of the bank took 2 min 19 s, and the sign-off's `arcs`, `logic` and `routed` checks took 34 s, 39 s and 39 s.
+
+The characterisation stage was run alone in the work tree before commit 4ac3886, with the rest of the build in place, after a change to the characteriser that makes every pin of both cells run again.
+
+| Run | Cores | Wall time | Core time (user and system) |
+|---|---|---|---|
+| `make -j8 lib verilog` | 8 | 359 s | 2762 s |
+
+Against 1380 s of core time for the stack alone, the domino adds about 23 core-minutes: a max_capacitance search, a leakage session of 512 states (256 of them 40 ns transients), nine arc sessions (CLK and eight data pins), one pulse-width session and eight constraint sessions, each a bisection of four constraints at two slews.
+
+Run alone afterwards in the work tree, `tests/constraints.test` took 8.2 s and `tests/block.test` 0.9 s, with its two OpenSTA runs of the planted netlists.
+
+The 2-core run was not measured in this issue. Scaled from the last 2-core run (25 min 40 s with 23 core-minutes of characterisation) by the added 23 core-minutes over two cores, it would take about 37 minutes, which is an estimate and not a run.
