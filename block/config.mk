@@ -9,7 +9,9 @@ export SDC_FILE = $(BLOCK_DIR)/unstak_bank.sdc
 
 # UNSTAK VIEWS
 # The platform adds only the corner lists to its Liberty, never ADDITIONAL_LIBS.
-UNSTAK_CELLS = UNSTAK_NAND8_STK_X1 UNSTAK_OR8_DFT_X1
+# The cells are those whose LEF block.mk copied into the views folder, so
+# that BLOCK_CELLS is the one list of them.
+UNSTAK_CELLS = $(sort $(basename $(notdir $(wildcard $(UNSTAK_VIEWS)/lef/*.lef))))
 export ADDITIONAL_LEFS = $(UNSTAK_CELLS:%=$(UNSTAK_VIEWS)/lef/%.lef)
 export ADDITIONAL_TYP_LIBS = $(UNSTAK_VIEWS)/lib/unstak_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(UNSTAK_VIEWS)/lib/unstak_slow_1p08V_125C.lib

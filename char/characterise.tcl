@@ -527,19 +527,28 @@ proc characterise::path_delays {corner cell inputs pins load folder} {
     return $delays
 }
 
+# Pin of the largest delay in a dict from pin to delay; of equal delays the
+# first is kept.
+proc characterise::slowest_pin {delays} {
+    set slowest {}
+    dict for {pin delay} $delays {
+        if {$slowest eq "" || $delay > $largest} {
+            set slowest $pin
+            set largest $delay
+        }
+    }
+    if {$slowest eq ""} {
+        error "no delay to pick the slowest pin from"
+    }
+    return $slowest
+}
+
 # Pin with the largest delay of each path and edge.
 proc characterise::worst_pins {delays} {
     set worst {}
     foreach path {cell reference} {
         foreach edge {rise fall} {
-            set best {}
-            dict for {pin delay} [dict get $delays $path $edge] {
-                if {$best eq "" || $delay > $largest} {
-                    set best $pin
-                    set largest $delay
-                }
-            }
-            dict set worst $path $edge $best
+            dict set worst $path $edge [slowest_pin [dict get $delays $path $edge]]
         }
     }
     return $worst
@@ -894,22 +903,6 @@ proc characterise::clock_session {corner cell inputs folder} {
     set files [dict create deck.sp [deck $cell $corner $inputs] \
         corner.inc [corners::header $corner [list [netlist $cell]]]]
     ngspice::open_session $folder [file join [file normalize $folder] deck.sp] $files
-}
-
-# Pin of the largest delay in a dict from pin to delay; of equal delays the
-# first is kept.
-proc characterise::slowest_pin {delays} {
-    set slowest {}
-    dict for {pin delay} $delays {
-        if {$slowest eq "" || $delay > $largest} {
-            set slowest $pin
-            set largest $delay
-        }
-    }
-    if {$slowest eq ""} {
-        error "no delay to pick the slowest pin from"
-    }
-    return $slowest
 }
 
 # Shortest evaluate and precharge phases, on the data pin whose evaluation
