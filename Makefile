@@ -11,13 +11,13 @@ LAYOUT_PROCS := $(wildcard layout/*.tcl)
 MAGS := $(DRAWN:%=$(BUILD)/mag/%.mag)
 LEFS := $(DRAWN:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report signoff test comb comb-check ca-fmin ca-window ca-budget
+.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report kit-path kit-cells signoff test comb comb-check ca-fmin ca-window ca-budget
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views signoff
 
-views: template schematics layout lef extract lib verilog lib-report block sizing comb ca-fmin ca-window ca-budget
+views: template schematics layout lef extract lib verilog lib-report kit-path kit-cells block sizing comb ca-fmin ca-window ca-budget
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must point at a folder holding ihp-sg13g2" >&2; exit 1; }
@@ -167,6 +167,26 @@ $(BUILD)/verilog/%.v: char/verilog.tcl char/liberty.tcl $(BUILD)/lib/unstak_typ_
 # The worst arc against the kit's sg13g2_nand4_1, from both Liberty files.
 lib-report: $(LIBS)
 	tclsh char/compare.tcl
+
+# Leakage and energy of each cell's kit path, measured by the characteriser
+# as it measures the cell.
+KIT_PATHS := $(foreach corner,$(CORNERS),$(CHARACTERISED:%=$(CHAR)/$(corner)/%/kit_path.tcl))
+
+kit-path: $(KIT_PATHS) $(LIBS) char/kit_path.tcl
+	tclsh char/kit_path.tcl report $(CHARACTERISED)
+
+$(KIT_PATHS): $(CHAR)/%/kit_path.tcl: char/kit_path.tcl char/liberty.tcl $(CHARACTERISER)
+	tclsh char/kit_path.tcl measure $(subst /, ,$*)
+
+# The characteriser on kit cells from the kit's netlist, against the kit's
+# Liberty.
+KIT_CELLS := $(shell tclsh char/kit_cells.tcl names)
+
+kit-cells: $(KIT_CELLS:%=$(CHAR)/typ_1p20V_25C/kit/%.tcl)
+	tclsh char/kit_cells.tcl report
+
+$(CHAR)/typ_1p20V_25C/kit/%.tcl: char/kit_cells.tcl char/liberty.tcl $(CHARACTERISER)
+	tclsh char/kit_cells.tcl measure $*
 
 # COMPARATOR BANK
 include block/block.mk

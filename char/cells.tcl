@@ -2,7 +2,8 @@ package require Tcl 8.6
 
 # Cells that the characteriser knows: the Liberty function of output Y, the
 # footprint, the clock pin of a clocked cell, and the kit path that sets
-# max_capacitance, as a subcircuit body with the cell's own ports.
+# max_capacitance, as a subcircuit body with the cell's own ports. A kit
+# path without the cell's clock has a function of its own.
 namespace eval cells {
     variable table {
         UNSTAK_NAND8_STK_X1 {
@@ -24,6 +25,7 @@ namespace eval cells {
                 {Xhigh nor_high E F G H VDD VSS sg13g2_nor4_1}
                 {Xnand Y nor_low nor_high VDD VSS sg13g2_nand2_1}
             }
+            reference_function {A|B|C|D|E|F|G|H}
             about "two sg13g2_nor4_1 into sg13g2_nand2_1"
         }
     }

@@ -23,6 +23,8 @@ namespace eval characterise {
     variable settleTolerance 0.02 ;# share of the supply left at the end of a window
     variable stepTolerance 0.5e-12 ;# s, delay or slew change with the step halved
     variable stateLimit 16 ;# side states of one pin simulated at the judged point
+    variable capacitanceWindow {0.1 0.9} ;# shares of the input swing over which the pin's charge is taken
+    variable gridWindows 3 ;# input edges of a grid case, the third for the energy of a repeated edge
 
     # constraints and pulse widths of clocked cells, at the judged slew and load
     variable constraintLead 1e-9 ;# s, from the start to the evaluating edge
@@ -45,8 +47,12 @@ namespace eval characterise {
 
 # PATHS AND PORTS
 
+# The extracted netlist, or the one that the cell's entry names.
 proc characterise::netlist {cell} {
     variable root
+    if {[dict exists $cells::table $cell netlist]} {
+        return [dict get $cells::table $cell netlist]
+    }
     file join $root build extracted $cell.spice
 }
 
@@ -63,6 +69,33 @@ proc characterise::ports {cell} {
         error "$ports in $path"
     }
     return $ports
+}
+
+# Deck net of each port of a cell whose inputs are given: the output, the
+# supplies and one net per input, named after the pin.
+proc characterise::nets {inputs} {
+    set nets [dict create $cells::output y VDD vdd VSS vss]
+    foreach pin $inputs {
+        dict set nets $pin [string tolower $pin]
+    }
+    return $nets
+}
+
+# Instance line of a subcircuit, each port wired to its net by name.
+proc characterise::instance {name cell ports nets} {
+    set wired {}
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            error "port $port of $cell has no net in the deck"
+        }
+        lappend wired [dict get $nets $port]
+    }
+    foreach port [dict keys $nets] {
+        if {$port ni $ports} {
+            error "cell $cell has no port $port"
+        }
+    }
+    return "$name [join $wired] $cell"
 }
 
 # Input pins in port order. They must be exactly the pins of the function.
@@ -113,7 +146,7 @@ proc characterise::settle_time {load} {
 # starts low and rises before the first input edge, so that a clocked cell
 # evaluates from a reset state and not from whichever state the operating
 # point finds.
-proc characterise::case_parameters {slew load {reset {}}} {
+proc characterise::case_parameters {slew load {reset {}} {windows 2}} {
     variable stepShare
     variable maxStep
     variable lead
@@ -126,7 +159,7 @@ proc characterise::case_parameters {slew load {reset {}}} {
         width [format %.6g $settle] \
         maxstep [format %.6g [expr {min($maxStep, $stepShare * $settle)}]] \
         lead [format %.6g [expr {$reset eq "" ? $lead : $resetLead}]] \
-        reset $reset
+        reset $reset windows $windows
 }
 
 # The pin that a case of pin on a clocked cell must raise first.
@@ -138,16 +171,20 @@ proc characterise::reset_pin {cell pin} {
     return $clock
 }
 
-# Times of one case: first input edge, second input edge, end of the second
-# window, end of the transient.
+# Times of one case: the start of each window, which is its input edge, the
+# end of the last window and the end of the transient. The input rises in
+# odd windows and falls in even ones.
 proc characterise::case_times {parameters} {
     variable tail
     set ramp [dict get $parameters ramp]
     set width [dict get $parameters width]
-    set first [dict get $parameters lead]
-    set second [expr {$first + $ramp + $width}]
-    set end [expr {$second + $ramp + $width}]
-    list $first $second $end [expr {$end + $tail}]
+    set starts {}
+    set time [dict get $parameters lead]
+    for {set window 0} {$window < [dict get $parameters windows]} {incr window} {
+        lappend starts $time
+        set time [expr {$time + $ramp + $width}]
+    }
+    list $starts $time [expr {$time + $tail}]
 }
 
 # DECK
@@ -162,11 +199,12 @@ proc characterise::deck {cell corner inputs {reference 0}} {
     lappend out ".include corner.inc"
     lappend out ""
     lappend out "Vsupply vdd 0 {vdd}"
+    lappend out "Vground vss 0 0"
     lappend out "Vtrig trig 0 PWL(0 0 1 0)"
     foreach pin $pins {
         lappend out "V$pin $pin 0 PWL(0 0 1 0)"
     }
-    lappend out "Xcell y [join $pins] vdd 0 $cell"
+    lappend out [instance Xcell $cell [ports $cell] [nets $inputs]]
     lappend out "Cload y 0 1f"
     if {$reference} {
         lappend out ""
@@ -180,13 +218,19 @@ proc characterise::deck {cell corner inputs {reference 0}} {
     join $out \n
 }
 
-# Commands that set up and run one case: pin makes a rising and then a
-# falling ramp, the trigger copies it, and every other input sits at its
+# Commands that set up and run one case: pin ramps up and down in turn, one
+# ramp per window, the trigger copies it, and every other input sits at its
 # level in state.
 proc characterise::case_setup {inputs pin state parameters vdd {reference 0}} {
-    lassign [case_times $parameters] first second end stop
+    lassign [case_times $parameters] starts end stop
     set ramp [dict get $parameters ramp]
-    set edge [list 0 0 $first 0 [expr {$first + $ramp}] $vdd $second $vdd [expr {$second + $ramp}] 0]
+    set edge {0 0}
+    set level 0
+    foreach start $starts {
+        set next [expr {$vdd - $level}]
+        lappend edge $start $level [expr {$start + $ramp}] $next
+        set level $next
+    }
     set commands [list [pwl_command trig $edge]]
     foreach input $inputs {
         if {$input eq $pin} {
@@ -230,10 +274,42 @@ proc characterise::windows {cell pin sense} {
     return $edges
 }
 
-# Commands of one arc case. The first window holds the rising input edge and
-# the second the falling one.
+# Output edge of every window of a case of count windows, where the input
+# edges repeat the first two windows. A window without an output edge is
+# empty.
+proc characterise::window_edges {windows count} {
+    lassign $windows edge1 edge2
+    set edges {}
+    for {set window 0} {$window < $count} {incr window} {
+        if {$window % 2 == 0 && $window > 0 && $edge2 eq ""} {
+            lappend edges {}
+        } else {
+            lappend edges [lindex $windows [expr {$window % 2}]]
+        }
+    }
+    return $edges
+}
+
+# Window of each output edge whose energy is taken, the last that makes the
+# edge, so that a window after the first starts from the state that the
+# cell's own switching left and not from the operating point.
+proc characterise::energy_windows {edges} {
+    set chosen {}
+    set window 0
+    foreach edge $edges {
+        incr window
+        if {$edge ne ""} {
+            dict set chosen $edge $window
+        }
+    }
+    return $chosen
+}
+
+# Commands of one arc case. Delays and slews come from the first two
+# windows, the rising and the falling input edge after the operating point.
 proc characterise::arc_commands {pin windows parameters vdd} {
-    lassign [case_times $parameters] first second end
+    lassign [case_times $parameters] starts end
+    set stops [concat [lrange $starts 1 end] $end]
     lassign $windows edge1 edge2
     set source v[string tolower $pin]
     set commands [list \
@@ -244,16 +320,27 @@ proc characterise::arc_commands {pin windows parameters vdd} {
             [ngspice::delay_command delay2 trig fall y $edge2 $vdd] \
             [ngspice::slew_command slew2 y $edge2 $vdd]
     }
-    lappend commands \
-        [format {meas tran supply1 integ i(vsupply) from=%.6g to=%.6g} $first $second] \
-        [format {meas tran supply2 integ i(vsupply) from=%.6g to=%.6g} $second $end] \
-        [format {meas tran input1 integ i(%s) from=%.6g to=%.6g} $source $first $second] \
-        [format {meas tran input2 integ i(%s) from=%.6g to=%.6g} $source $second $end] \
-        [format {meas tran current0 find i(vsupply) at=%.6g} $first] \
-        [format {meas tran current1 find i(vsupply) at=%.6g} $second] \
-        [format {meas tran current2 find i(vsupply) at=%.6g} $end] \
-        [format {meas tran level1 find v(y) at=%.6g} $second] \
-        [format {meas tran level2 find v(y) at=%.6g} $end]
+    set window 0
+    foreach start $starts stop $stops {
+        incr window
+        lappend commands \
+            [format {meas tran supply%d integ i(vsupply) from=%.6g to=%.6g} $window $start $stop] \
+            [format {meas tran ground%d integ i(vground) from=%.6g to=%.6g} $window $start $stop] \
+            [format {meas tran level%d find v(y) at=%.6g} $window $stop]
+    }
+    foreach window {1 2} start [lrange $starts 0 1] {
+        lassign [input_window $start $parameters] from to
+        lappend commands [format {meas tran input%d integ i(%s) from=%.6g to=%.6g} $window $source $from $to]
+    }
+    lappend commands {meas tran current0 find i(vsupply) at=0} {meas tran sink0 find i(vground) at=0}
+}
+
+# Times where an input ramp that starts at start crosses the lower and the
+# upper threshold of the pin capacitance window.
+proc characterise::input_window {start parameters} {
+    variable capacitanceWindow
+    set ramp [dict get $parameters ramp]
+    lmap share $capacitanceWindow {expr {$start + $share * $ramp}}
 }
 
 # One case of an arc session: its label, set-up and measurements.
@@ -270,24 +357,34 @@ proc characterise::timing_names {windows} {
     return $names
 }
 
-proc characterise::arc_names {windows} {
-    concat [timing_names $windows] {supply1 supply2 input1 input2 current0 current1 current2 level1 level2}
-}
-
-# Edge of the output in each window, where a window without an edge keeps
-# the edge before it.
-proc characterise::final_edges {windows} {
-    lassign $windows edge1 edge2
-    if {$edge2 eq ""} {
-        set edge2 $edge1
+proc characterise::arc_names {windows count} {
+    set names [concat [timing_names $windows] {input1 input2 current0 sink0}]
+    for {set window 1} {$window <= $count} {incr window} {
+        lappend names supply$window ground$window level$window
     }
-    list $edge1 $edge2
+    return $names
 }
 
-# Fails unless the output has settled at its rail at the end of both windows.
-proc characterise::settled {label measurements windows vdd} {
+# Edge of the output at the end of each window, where a window without an
+# edge keeps the edge before it.
+proc characterise::final_edges {edges} {
+    set finals {}
+    set last {}
+    foreach edge $edges {
+        if {$edge ne ""} {
+            set last $edge
+        }
+        lappend finals $last
+    }
+    return $finals
+}
+
+# Fails unless the output has settled at its rail at the end of every window.
+proc characterise::settled {label measurements edges vdd} {
     variable settleTolerance
-    foreach window {1 2} edge [final_edges $windows] {
+    set window 0
+    foreach edge [final_edges $edges] {
+        incr window
         set level [dict get $measurements level$window]
         set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
         if {abs($level - $rail) > $settleTolerance * $vdd} {
@@ -296,28 +393,34 @@ proc characterise::settled {label measurements windows vdd} {
     }
 }
 
-# Delay, slew and internal energy of each output edge, and the input charge
-# of both input edges, in s, J and C, keyed by edge. The supply's energy in a
-# window less its leakage over the window is internal, and on a rising
-# output the energy that the supply puts into the load is taken off as well.
+# Delay, slew and internal energy of each output edge, in s and J, and the
+# input's charge on both edges over the capacitance window, in C, keyed by
+# edge. The energy that the supply delivers and the energy that the ground
+# takes (the supply voltage times the charge into ground) are each taken
+# less the leakage of the operating point over the window. Internal energy
+# is their mean less half the load's C V^2, so that a rising and a falling
+# output each carry half of what the cell spends over a cycle.
 proc characterise::arc_figures {measurements windows parameters vdd} {
-    lassign [case_times $parameters] first second end
+    lassign [case_times $parameters] starts end
+    set stops [concat [lrange $starts 1 end] $end]
     set load [dict get $parameters load]
     set figures {}
-    foreach window {1 2} edge $windows start [list $first $second] stop [list $second $end] {
-        if {$edge eq ""} {
-            continue
+    foreach window {1 2} edge $windows {
+        if {$edge ne ""} {
+            dict set figures $edge delay [dict get $measurements delay$window]
+            dict set figures $edge slew [dict get $measurements slew$window]
         }
-        set before [dict get $measurements current[expr {$window - 1}]]
-        set after [dict get $measurements current$window]
-        set leakage [expr {-$vdd * ($before + $after) / 2.0 * ($stop - $start)}]
-        set energy [expr {-$vdd * [dict get $measurements supply$window] - $leakage}]
-        if {$edge eq "rise"} {
-            set energy [expr {$energy - $load * $vdd * $vdd}]
-        }
-        dict set figures $edge delay [dict get $measurements delay$window]
-        dict set figures $edge slew [dict get $measurements slew$window]
-        dict set figures $edge energy $energy
+    }
+    set edges [window_edges $windows [llength $starts]]
+    dict for {edge window} [energy_windows $edges] {
+        set span [expr {[lindex $stops $window-1] - [lindex $starts $window-1]}]
+        set supply [expr {-$vdd * ([dict get $measurements supply$window]
+            - [dict get $measurements current0] * $span)}]
+        set ground [expr {$vdd * ([dict get $measurements ground$window]
+            - [dict get $measurements sink0] * $span)}]
+        dict set figures $edge supply $supply
+        dict set figures $edge ground $ground
+        dict set figures $edge energy [expr {($supply + $ground) / 2.0 - $load * $vdd * $vdd / 2.0}]
     }
     dict set figures input rise [expr {-[dict get $measurements input1]}]
     dict set figures input fall [dict get $measurements input2]
@@ -365,9 +468,11 @@ proc characterise::session {folder deckText corner cell reference steps} {
 
 proc characterise::arcs {corner cell pin maxCapacitance} {
     variable slews
+    variable capacitanceWindow
     variable judged
     variable stepTolerance
     variable stateLimit
+    variable gridWindows
     set vdd [dict get [corners::get $corner] vdd]
     set inputs [inputs $cell [ports $cell]]
     set function [cells::get $cell function]
@@ -377,7 +482,6 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
     set sense [cells::sense $function $inputs $pin]
     set windows [windows $cell $pin $sense]
     set states [cells::sample_states [cells::side_states $function $inputs $pin] $stateLimit]
-    set names [arc_names $windows]
     set loads [grid_loads $maxCapacitance]
     set deckText [deck $cell $corner $inputs]
     set folder [folder $corner $cell $pin]
@@ -399,7 +503,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
             incr index
         }
         lassign [session [file join $folder states] $deckText $corner $cell 0 $runs] results
-        ngspice::require $results [lmap run $runs {lindex $run 0}] $names
+        ngspice::require $results [lmap run $runs {lindex $run 0}] [arc_names $windows 2]
         set byState {}
         set index 0
         foreach state $states {
@@ -417,7 +521,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         set state [lindex $states $index]
         foreach slew $slews {
             foreach load $loads {
-                set parameters [case_parameters $slew $load $reset]
+                set parameters [case_parameters $slew $load $reset $gridWindows]
                 set label $index/$slew/$load
                 lappend labels $label
                 lappend runs [arc_run $label $inputs $pin $state $windows $parameters $vdd]
@@ -425,7 +529,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         }
         foreach point [list $judged [list [lindex $slews 0] [lindex $loads 0]] \
             [list [lindex $slews end] [lindex $loads end]]] {
-            set parameters [case_parameters {*}$point $reset]
+            set parameters [case_parameters {*}$point $reset $gridWindows]
             dict set parameters maxstep [format %.6g [expr {[dict get $parameters maxstep] / 2.0}]]
             set label $index/[join $point /]
             if {"$label/half" ni [lmap run $runs {lindex $run 0}]} {
@@ -435,14 +539,14 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         }
     }
     lassign [session [file join $folder grid] $deckText $corner $cell 0 $runs] results version
-    ngspice::require $results [lmap run $runs {lindex $run 0}] $names
+    ngspice::require $results [lmap run $runs {lindex $run 0}] [arc_names $windows $gridWindows]
     foreach label $labels {
-        settled $label [dict get $results $label] $windows $vdd
+        settled $label [dict get $results $label] [window_edges $windows $gridWindows] $vdd
     }
     set stepCheck [ngspice::step_change $results $halves /half [timing_names $windows]]
     ngspice::step_settled $stepCheck $stepTolerance
 
-    # tables in ns and pJ, input charge in pF over the swing
+    # tables in ns and pJ, pin capacitance in pF over the capacitance window
     set tables {}
     dict for {edge index} $chosen {
         foreach slew $slews {
@@ -451,7 +555,7 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
             set energies {}
             foreach load $loads {
                 set figures [arc_figures [dict get $results $index/$slew/$load] $windows \
-                    [case_parameters $slew $load $reset] $vdd]
+                    [case_parameters $slew $load $reset $gridWindows] $vdd]
                 lappend delays [expr {[dict get $figures $edge delay] * 1e9}]
                 lappend transitions [expr {[dict get $figures $edge slew] * 1e9}]
                 lappend energies [expr {[dict get $figures $edge energy] * 1e12}]
@@ -462,11 +566,12 @@ proc characterise::arcs {corner cell pin maxCapacitance} {
         }
     }
     set capacitance {}
+    set swing [expr {[lindex $capacitanceWindow 1] - [lindex $capacitanceWindow 0]}]
     foreach inputEdge {rise fall} outputEdge [final_edges $windows] {
         set index [dict get $chosen $outputEdge]
         set figures [arc_figures [dict get $results $index/[join $judged /]] $windows \
-            [case_parameters {*}$judged $reset] $vdd]
-        set value [expr {[dict get $figures input $inputEdge] / $vdd * 1e12}]
+            [case_parameters {*}$judged $reset $gridWindows] $vdd]
+        set value [expr {[dict get $figures input $inputEdge] / ($swing * $vdd) * 1e12}]
         if {$value <= 0} {
             error "input charge of pin $pin on its $inputEdge edge is not positive"
         }
@@ -1001,7 +1106,9 @@ proc characterise::largest_constraints {bySlew} {
 # LEAKAGE
 
 # Leakage power of every input state, in W, keyed by the state as a string
-# of 0 and 1 in input order. With the clock of a clocked cell high, the
+# of 0 and 1 in input order. It is the power that every source delivers to
+# the cell, so the current that a high input draws from its driver counts
+# as the kit's Liberty counts it. With the clock of a clocked cell high, the
 # operating point may find a dynamic node that no evaluation leaves, so
 # those states start reset, raise the clock and are read once settled.
 proc characterise::leakage {corner cell} {
@@ -1013,6 +1120,7 @@ proc characterise::leakage {corner cell} {
     lappend out "Leakage of $cell at $corner"
     lappend out ".include corner.inc"
     lappend out "Vsupply vdd 0 {vdd}"
+    lappend out "Vground vss 0 0"
     foreach pin $pins {
         if {$pin eq $clock} {
             lappend out "V$pin $pin 0 PWL(0 0 1 0)"
@@ -1020,8 +1128,12 @@ proc characterise::leakage {corner cell} {
             lappend out "V$pin $pin 0 0"
         }
     }
-    lappend out "Xcell y [join $pins] vdd 0 $cell"
+    lappend out [instance Xcell $cell [ports $cell] [nets $inputs]]
     lappend out ".end"
+    set sources [list [list vdd vsupply] [list vss vground]]
+    foreach pin $pins {
+        lappend sources [list $pin v$pin]
+    }
     set steps {}
     set count [llength $inputs]
     set stop [format %.6g $leakageSettle]
@@ -1043,11 +1155,13 @@ proc characterise::leakage {corner cell} {
         }
         if {$settled} {
             lappend setup "tran 10p $stop 0 50p"
-            set commands [list "meas tran current avg i(vsupply) from=$from to=$stop" \
-                {let leakage = -current} {print leakage}]
+            set terms [lmap source $sources {format {v(%s)*i(%s)} {*}$source}]
+            set commands [list "let delivered = -([join $terms +])" \
+                "meas tran leakage avg delivered from=$from to=$stop"]
         } else {
             lappend setup op
-            set commands {{let leakage = -vsupply#branch} {print leakage}}
+            set terms [lmap source $sources {format {v(%s)*%s#branch} {*}$source}]
+            set commands [list "let leakage = -([join $terms +])" {print leakage}]
         }
         lappend steps [list $state $setup $commands]
     }
@@ -1055,7 +1169,7 @@ proc characterise::leakage {corner cell} {
     ngspice::require $results [lmap step $steps {lindex $step 0}] leakage
     set powers {}
     dict for {state measurements} $results {
-        dict set powers $state [expr {$vdd * [dict get $measurements leakage]}]
+        dict set powers $state [dict get $measurements leakage]
     }
     dict create cell $cell corner $corner inputs $inputs power $powers version $version
 }

@@ -160,3 +160,38 @@ The sizing and minimum-frequency work on UNSTAK_OR8_DFT_X1 found two more cases,
      - low
      - None in the circuit. Equation 38 gives the time that leakage alone needs to trip the output, and the evaluate phase at f_min is half of it. The row at a tenth of f_min is the one that needs the keeper.
      - ``below_fmin_or8_dft_x1`` in ``signoff run``, and own test dft-fmin-7.4, which fails that row on a copy of the netlist without the keeper.
+
+Third review
+------------
+
+The third review measured the drawn cells against references outside the project: a second field solver and OpenRCX for the comb, the kit's own Liberty for the characteriser, and decks of its own on the extracted netlists (Unstak design review, Third review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Magic's sidewall fit reads a minimum-pitch comb 1.8 to 1.9 times the field solution, and with the kit's line-width spread the physical comb holds about 0.38 to 0.57 of the extracted value. The drawn accumulation cell decides correctly only for a comb within about 12% of its drawn value.
+     - high
+     - Every accumulation cell must decide correctly at tt and ss with all its combs scaled together by any k from 0.38 to 1.0, so the decision is made ratiometric in metal.
+     - The window bench's comb-scale axis on the schematic and on the extracted cell (not built yet).
+   * - T2
+     - The kit's mismatch sections move the transistors only, so a Monte Carlo misses the comb's global spread, which decides the accumulation cell's function.
+     - medium
+     - Run each accumulation cell at k = 1 and at the low end of the T1 range, with a stated per-comb perturbation besides.
+     - The Monte Carlo report's rows at both values of k (not written yet).
+   * - T3
+     - On kit cells from their own netlists, the characteriser read leakage at 0.68 of the kit's Liberty (input current left out), pin capacitance at 1.20 to 1.32 (the whole Miller swing integrated), and internal energy on the rising edge only. The instance line was written by position, so a netlist with another port order would have been miswired without an error.
+     - medium
+     - The instance is wired by port name, leakage counts every source, pin capacitance is the charge from 10% to 90% of the input's swing, and internal energy is the mean of the supply and ground energies less half the load's C V², stated in the Liberty header.
+     - Own tests characterise-6.7 to 6.10 and characterise-sim-1.6 (the RC cell with permuted ports), characterise-sim-1.3 to 1.5 against hand values, and the second simulations characterise-sim-2.2 to 2.4 of energy, capacitance and leakage. ``make kit-cells`` compares the characteriser with the kit's Liberty on four kit cells (``reports/kit_cells.md``).
+   * - T4
+     - After extraction the stack NAND8's rising delay is 1.5 times the kit path's, while the sizing rule judged its falling delay alone.
+     - medium
+     - Size each edge of the static stacks to be no slower than the kit path's same edge.
+     - The stack sizing bench on both edges (not built yet).

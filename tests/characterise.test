@@ -91,19 +91,27 @@ test characterise-1.4 {a max_capacitance under the smallest kit load fails} -bod
 
 test characterise-1.5 {case ramp is the slew over 0.6, and the step shrinks with the load} -body {
     list [characterise::case_parameters 0.0966 0.0234] [characterise::case_parameters 2.5074 0.3]
-} -result {{ramp 1.61e-10 load 2.34e-14 width 2.936e-09 maxstep 7.34e-12 lead 1e-10 reset {}} {ramp 4.179e-09 load 3e-13 width 1.4e-08 maxstep 1e-11 lead 1e-10 reset {}}}
+} -result {{ramp 1.61e-10 load 2.34e-14 width 2.936e-09 maxstep 7.34e-12 lead 1e-10 reset {} windows 2} {ramp 4.179e-09 load 3e-13 width 1.4e-08 maxstep 1e-11 lead 1e-10 reset {} windows 2}}
 
 test characterise-1.6 {case windows follow the ramps} -body {
-    lmap time [characterise::case_times {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {}}] {format %.3g $time}
-} -result {1e-10 2.2e-09 4.3e-09 4.4e-09}
+    lmap windows {2 3} {
+        lassign [characterise::case_times [list ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {} \
+            windows $windows]] starts end stop
+        list [lmap time $starts {format %.3g $time}] [format %.3g $end] [format %.3g $stop]
+    }
+} -result {{{1e-10 2.2e-09} 4.3e-09 4.4e-09} {{1e-10 2.2e-09 4.3e-09} 6.4e-09 6.5e-09}}
 
 test characterise-1.7 {case set-up ramps the pin and the trigger and holds the side inputs} -body {
-    characterise::case_setup {A B} B {A 1} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {}} 1.2
+    characterise::case_setup {A B} B {A 1} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {} windows 2} 1.2
 } -result {{alter @vtrig[pwl] = [ 0 0 1e-10 0 2e-10 1.2 2.2e-09 1.2 2.3e-09 0 ]} {alter @va[pwl] = [ 0 1.2 1 1.2 ]} {alter @vb[pwl] = [ 0 0 1e-10 0 2e-10 1.2 2.2e-09 1.2 2.3e-09 0 ]} {alter cload 1e-15} {tran 1p 4.4e-09 0 5e-12}}
+
+test characterise-1.15 {a grid case ramps the pin up a second time in its third window} -body {
+    lindex [characterise::case_setup {A} A {} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {} windows 3} 1.2] 0
+} -result {alter @vtrig[pwl] = [ 0 0 1e-10 0 2e-10 1.2 2.2e-09 1.2 2.3e-09 0 4.3e-09 0 4.4e-09 1.2 ]}
 
 test characterise-1.9 {a clocked cell's case raises the clock before the lead and holds it} -body {
     lrange [characterise::case_setup {CLK A} A {CLK 1} \
-        {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 6e-10 reset CLK} 1.2] 0 2
+        {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 6e-10 reset CLK windows 2} 1.2] 0 2
 } -result {{alter @vtrig[pwl] = [ 0 0 6e-10 0 7e-10 1.2 2.7e-09 1.2 2.8e-09 0 ]} {alter @vclk[pwl] = [ 0 0 1e-10 0 1.5e-10 1.2 1 1.2 ]} {alter @va[pwl] = [ 0 0 6e-10 0 7e-10 1.2 2.7e-09 1.2 2.8e-09 0 ]}}
 
 test characterise-1.10 {a data pin of a clocked cell starts after a reset, and its clock does not} -body {
@@ -135,7 +143,7 @@ test characterise-1.14 {a combinational cell has no clock} -body {
 } -result {{} CLK}
 
 test characterise-1.8 {a side input without a level fails} -body {
-    characterise::case_setup {A B} B {} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {}} 1.2
+    characterise::case_setup {A B} B {} {ramp 1e-10 load 1e-15 width 2e-09 maxstep 5e-12 lead 1e-10 reset {} windows 2} 1.2
 } -returnCodes error -result {no level for input A}
 
 # SETTLING
@@ -166,14 +174,15 @@ test characterise-2.6 {a data arc of a clocked cell whose output falls back fail
 
 # FIGURES
 
-# Window 1 draws 10 fC from a 1.2 V supply with 1 uA of leakage over
-# 2.1 ns; window 2 draws 40 fC and charges a 20 fF load.
+# Window 1 draws 10 fC from a 1.2 V supply and sinks 30 fC into ground,
+# window 2 draws 40 fC and sinks 5 fC, each with 1 uA of leakage at the
+# operating point through both over 2.1 ns, and the load is 20 fF.
 proc characteriseTest::figures {sense} {
     characterise::arc_figures {
         delay1 1e-10 slew1 2e-10 delay2 3e-10 slew2 4e-10
-        supply1 -1e-14 supply2 -4e-14 input1 -5e-15 input2 4e-15
-        current0 -1e-6 current1 -1e-6 current2 -1e-6
-    } [cells::output_edges $sense] {ramp 1e-10 load 2e-14 width 2e-09 maxstep 5e-12 lead 1e-10 reset {}} 1.2
+        supply1 -1e-14 supply2 -4e-14 ground1 3e-14 ground2 5e-15 input1 -5e-15 input2 4e-15
+        current0 -1e-6 sink0 1e-6
+    } [cells::output_edges $sense] {ramp 1e-10 load 2e-14 width 2e-09 maxstep 5e-12 lead 1e-10 reset {} windows 2} 1.2
 }
 
 test characterise-3.1 {a negative unate arc falls on the rising input} -body {
@@ -186,10 +195,32 @@ test characterise-3.2 {a positive unate arc rises on the rising input} -body {
     list [dict get $figures rise delay] [dict get $figures fall slew]
 } -result {1e-10 4e-10}
 
-test characterise-3.3 {energy is the supply's less leakage, and less C V^2 on a rising output} -body {
+# Falling output: (9.48 + 33.48) / 2 - 14.4 fJ. Rising output:
+# (45.48 + 3.48) / 2 - 14.4 fJ.
+test characterise-3.3 {energy is the mean of the supply's and the ground's, each less leakage, less half the load's C V^2} -body {
     set figures [characteriseTest::figures negative_unate]
     list [format %.4g [dict get $figures fall energy]] [format %.4g [dict get $figures rise energy]]
-} -result {9.48e-15 1.668e-14}
+} -result {7.08e-15 1.008e-14}
+
+# The third window draws 20 fC and sinks 15 fC: (21.48 + 15.48) / 2 - 14.4 fJ.
+test characterise-3.5 {in three windows the energy of the first window's edge comes from the third} -body {
+    set figures [characterise::arc_figures {
+        delay1 1e-10 slew1 2e-10 delay2 3e-10 slew2 4e-10
+        supply1 -1e-14 supply2 -4e-14 supply3 -2e-14 ground1 3e-14 ground2 5e-15 ground3 1.5e-14
+        input1 -5e-15 input2 4e-15 current0 -1e-6 sink0 1e-6
+    } {fall rise} {ramp 1e-10 load 2e-14 width 2e-09 maxstep 5e-12 lead 1e-10 reset {} windows 3} 1.2]
+    list [format %.4g [dict get $figures fall energy]] [format %.4g [dict get $figures rise energy]] \
+        [dict get $figures fall delay]
+} -result {4.08e-15 1.008e-14 1e-10}
+
+test characterise-3.6 {edges repeat in the third window, except for a data arc of a clocked cell} -body {
+    list [characterise::window_edges {fall rise} 3] [characterise::window_edges {rise {}} 3] \
+        [characterise::energy_windows {fall rise fall}] [characterise::energy_windows {rise {} {}}]
+} -result {{fall rise fall} {rise {} {}} {fall 3 rise 2} {rise 1}}
+
+test characterise-2.7 {an output that has not settled at the end of the third window fails} -body {
+    characterise::settled p {level1 0.0 level2 1.2 level3 0.03} {fall rise fall} 1.2
+} -returnCodes error -result {output at 0.0300 V, not settled at the end of window 3 of case p}
 
 test characterise-3.4 {input charge is positive on both edges} -body {
     dict get [characteriseTest::figures negative_unate] input
@@ -333,6 +364,30 @@ test characterise-6.5 {inputs that differ from the function's pins fail} -body {
 } -cleanup {
     dict unset cells::table UNSTAK_TEST_RC
 } -returnCodes error -result {inputs of UNSTAK_TEST_RC (A) differ from the pins of !B}
+
+test characterise-6.7 {the instance is wired by port name, whatever the port order} -body {
+    list [characterise::instance Xcell UNSTAK_TEST_RC {VDD VSS A Y} [characterise::nets A]] \
+        [characterise::instance Xcell UNSTAK_TEST_RC {Y A VDD VSS} [characterise::nets A]]
+} -result {{Xcell vdd vss a y UNSTAK_TEST_RC} {Xcell y a vdd vss UNSTAK_TEST_RC}}
+
+test characterise-6.8 {a port with no net in the deck fails} -body {
+    characterise::instance Xcell UNSTAK_TEST_RC {Y A VDD VSS VPW} [characterise::nets A]
+} -returnCodes error -result {port VPW of UNSTAK_TEST_RC has no net in the deck}
+
+test characterise-6.9 {a cell without its output or a supply fails} -body {
+    list [catch {characterise::instance Xcell UNSTAK_TEST_RC {A VDD VSS} [characterise::nets A]} message] $message \
+        [catch {characterise::instance Xcell UNSTAK_TEST_RC {Y A VSS} [characterise::nets A]} message] $message
+} -result {1 {cell UNSTAK_TEST_RC has no port Y} 1 {cell UNSTAK_TEST_RC has no port VDD}}
+
+test characterise-6.10 {the deck wires a netlist with permuted ports by name} -body {
+    dict set cells::table UNSTAK_TEST_RC function !A
+    characteriseTest::with_netlist char_rc_permuted.spice {
+        set text [characterise::deck UNSTAK_TEST_RC typ_1p20V_25C A]
+    }
+    lsearch -inline [split $text \n] Xcell*
+} -cleanup {
+    dict unset cells::table UNSTAK_TEST_RC
+} -result {Xcell vdd vss a y UNSTAK_TEST_RC}
 
 test characterise-6.6 {a garbled result line fails} -body {
     characterise::read_result [file join $characteriseTest::cases char_result_garbled.tcl] result

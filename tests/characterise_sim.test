@@ -54,16 +54,16 @@ proc simTest::hand_edge {slew tau} {
     list [expr {$delay * 1e9}] [expr {$transition * 1e9}]
 }
 
-proc simTest::rc_arcs {} {
+proc simTest::rc_arcs {netlist} {
     variable cases
     variable work
     dict set cells::table UNSTAK_TEST_RC {function !A footprint inv reference {} about {}}
     rename ::characterise::netlist ::characterise::plain_netlist
-    proc ::characterise::netlist {cell} [list return [file join $cases char_rc.spice]]
+    proc ::characterise::netlist {cell} [list return [file join $cases $netlist]]
     set slews $characterise::slews
     set build $characterise::build
     set characterise::slews {0.0966}
-    set characterise::build $work
+    set characterise::build [file join $work [file rootname $netlist]]
     try {
         list [characterise::arcs typ_1p20V_25C UNSTAK_TEST_RC A 0.0234] \
             [characterise::leakage typ_1p20V_25C UNSTAK_TEST_RC]
@@ -85,8 +85,10 @@ proc simTest::within {value expected share} {
 }
 
 if {[testConstraint ngspice]} {
-    if {[catch {simTest::rc_arcs} simTest::rc]} {
-        set simTest::rc [list error $simTest::rc]
+    foreach {simTest::name simTest::netlist} {rc char_rc.spice permuted char_rc_permuted.spice} {
+        if {[catch {simTest::rc_arcs $simTest::netlist} simTest::$simTest::name]} {
+            set simTest::$simTest::name [list error [set simTest::$simTest::name]]
+        }
     }
 }
 
@@ -110,20 +112,37 @@ test characterise-sim-1.3 {pin capacitance of the RC cell is its 2 fF input capa
         [simTest::within [dict get $arcs fall_capacitance] 0.002 0.01]
 } -result {within within}
 
-# The RC cell's pull-up takes its current from the supply, which then
-# delivers C V^2 on a rising output and nothing on a falling one.
-test characterise-sim-1.4 {internal energy of the RC cell is under 1% of the load's C V^2} -constraints ngspice -body {
+# The RC cell spends nothing itself, but its 2 fF input capacitor returns
+# the input's charge through VSS. VSS takes C V^2 when the input rises and
+# gives it back when it falls, so the mean of the supply and ground energies
+# books half of it to the falling output and takes half off the rising one.
+test characterise-sim-1.4 {internal energy of the RC cell is plus and minus half its input C V^2 within 1% of the load's C V^2} -constraints ngspice -body {
     lassign $simTest::rc arcs
     set bound [expr {0.01 * $simTest::load * $simTest::vdd ** 2 * 1e12}]
-    lmap name {rise_power fall_power} {
-        expr {abs([lindex [dict get $arcs tables $name] 0 1]) < $bound ? "under" : [lindex [dict get $arcs tables $name] 0 1]}
+    set half [expr {0.002e-12 * $simTest::vdd ** 2 / 2 * 1e12}]
+    lmap name {rise_power fall_power} expected [list [expr {-$half}] $half] {
+        set value [lindex [dict get $arcs tables $name] 0 1]
+        expr {abs($value - $expected) < $bound ? "within" : $value}
     }
-} -result {under under}
+} -result {within within}
 
 test characterise-sim-1.5 {leakage of the RC cell is V^2 over its 1G resistor within 1%} -constraints ngspice -body {
     lassign $simTest::rc - leakage
     lmap state {0 1} {simTest::within [dict get $leakage power $state] [expr {$simTest::vdd ** 2 / 1e9}] 0.01}
 } -result {within within}
+
+test characterise-sim-1.6 {the RC cell with its ports in another order gives the same tables and capacitances} -constraints ngspice -body {
+    lassign $simTest::rc arcs leakage
+    lassign $simTest::permuted permutedArcs permutedLeakage
+    set outcome {}
+    dict for {name table} [dict get $arcs tables] {
+        lappend outcome $name [simTest::within [lindex [dict get $permutedArcs tables $name] 0 1] [lindex $table 0 1] 0.001]
+    }
+    foreach name {rise_capacitance fall_capacitance} {
+        lappend outcome $name [simTest::within [dict get $permutedArcs $name] [dict get $arcs $name] 0.001]
+    }
+    lappend outcome leakage [simTest::within [dict get $permutedLeakage power 1] [dict get $leakage power 1] 0.001]
+} -result {cell_fall within fall_transition within fall_power within cell_rise within rise_transition within rise_power within rise_capacitance within fall_capacitance within leakage within}
 
 # SECOND SIMULATIONS
 # Independent decks on the extracted UNSTAK_NAND8_STK_X1, read against the
@@ -225,8 +244,8 @@ proc simTest::table {cellGroup kind related name} {
 if {[testConstraint ngspice]} {
     if {[catch {
         set simTest::group [simTest::cell_group]
-        set folder [simTest::simulate second_edge.sp {{wrdata wave.txt v(y) i(vdd) v(h)}}]
-        set simTest::edge [simTest::waveform [file join $folder wave.txt] 3]
+        set folder [simTest::simulate second_edge.sp {{wrdata wave.txt v(y) i(vdd) v(h) i(vss) i(vh)}}]
+        set simTest::edge [simTest::waveform [file join $folder wave.txt] 5]
     } message]} {
         set simTest::group [list error $message]
         set simTest::edge [list error $message]
@@ -244,46 +263,64 @@ test characterise-sim-2.1 {falling and rising slews of pin H match a second simu
         [simTest::within [simTest::table $simTest::group timing H rise_transition] $rise 0.02]
 } -result {within within}
 
-# Each window starts 0.1 ns before its input edge and lasts 5 ns. Leakage is
-# taken from the current at the window's ends.
+# Energy that a source of current values delivers (sign 1 for the supply)
+# or takes (sign -1 for ground) between start and stop, less the leakage
+# of the operating point at time 0.
+proc simTest::window_energy {times current sign start stop} {
+    variable vdd
+    set moved [expr {-$sign * $vdd * [integral $times $current $start $stop]}]
+    set leakage [expr {-$sign * $vdd * [lindex $current 0] * ($stop - $start)}]
+    expr {$moved - $leakage}
+}
+
+# Each window starts 0.1 ns before its input edge and lasts 5 ns. The
+# falling output is read on the second rising input, after a whole cycle.
 test characterise-sim-2.2 {internal energy of both edges of pin H matches a second simulation within 5%} -constraints ngspice -body {
-    lassign $simTest::edge times y current
-    set vdd $simTest::vdd
+    lassign $simTest::edge times y supply - ground
     set energies {}
-    foreach start {0.9e-9 5.9e-9} {
+    foreach start {10.9e-9 5.9e-9} {
         set stop [expr {$start + 5e-9}]
-        set supplied [expr {-$vdd * [simTest::integral $times $current $start $stop]}]
-        set leakage [expr {-$vdd * ([simTest::value_at $times $current $start]
-            + [simTest::value_at $times $current $stop]) / 2 * ($stop - $start)}]
-        lappend energies [expr {($supplied - $leakage) * 1e12}]
+        set supplied [simTest::window_energy $times $supply 1 $start $stop]
+        set sunk [simTest::window_energy $times $ground -1 $start $stop]
+        lappend energies [expr {(($supplied + $sunk) / 2 - $simTest::load * $simTest::vdd ** 2 / 2) * 1e12}]
     }
     lassign $energies fall rise
-    set rise [expr {$rise - $simTest::load * $vdd ** 2 * 1e12}]
     list [simTest::within [simTest::table $simTest::group internal_power H fall_power] $fall 0.05] \
         [simTest::within [simTest::table $simTest::group internal_power H rise_power] $rise 0.05]
 } -result {within within}
 
-test characterise-sim-2.3 {rise capacitance of pin H matches a constant-current charge within 10%} -constraints ngspice -body {
+# The window runs between the crossings of 10% and 90% of the supply, found
+# in the waveform.
+test characterise-sim-2.3 {rise and fall capacitance of pin H match the charge of a second simulation within 3%} -constraints ngspice -body {
+    lassign $simTest::edge times - - h - input
     set vdd $simTest::vdd
-    set folder [simTest::simulate second_pin.sp [list "meas tran reach when v(h)=$vdd rise=1" {echo pin end}]]
-    set log [ngspice::read_file [file join $folder ngspice.log] log]
-    if {![regexp {reach\s*=\s*(\S+)} $log -> reach]} {
-        error "no crossing of $vdd V on pin H"
-    }
-    set capacitance [expr {5e-6 * ($reach - 1e-9) / $vdd * 1e12}]
-    simTest::within [liberty::attribute [simTest::pin_group $simTest::group H] rise_capacitance] $capacitance 0.1
-} -result within
+    set low [expr {0.1 * $vdd}]
+    set high [expr {0.9 * $vdd}]
+    set rising [expr {-[simTest::integral $times $input \
+        [simTest::crossing $times $h $low rise 0] [simTest::crossing $times $h $high rise 0]]}]
+    set falling [simTest::integral $times $input \
+        [simTest::crossing $times $h $high fall 5e-9] [simTest::crossing $times $h $low fall 5e-9]]
+    set pin [simTest::pin_group $simTest::group H]
+    list [simTest::within [liberty::attribute $pin rise_capacitance] [expr {$rising / ($high - $low) * 1e12}] 0.03] \
+        [simTest::within [liberty::attribute $pin fall_capacitance] [expr {$falling / ($high - $low) * 1e12}] 0.03]
+} -result {within within}
 
-test characterise-sim-2.4 {leakage of two states matches a settled transient within 2%} -constraints ngspice -body {
+test characterise-sim-2.4 {leakage of two states, inputs included, matches a settled transient within 2%} -constraints ngspice -body {
     set folder [simTest::simulate second_leakage.sp {
         {meas tran high avg i(vhigh) from=15n to=20n}
+        {meas tran high_inputs avg i(vhigh_inputs) from=15n to=20n}
         {meas tran a_low avg i(va_low) from=15n to=20n}
+        {meas tran a_low_inputs avg i(va_low_inputs) from=15n to=20n}
     }]
     set log [ngspice::read_file [file join $folder ngspice.log] log]
     set outcome {}
     foreach name {high a_low} when {A&B&C&D&E&F&G&H !A&B&C&D&E&F&G&H} {
-        if {![regexp "\\n$name\\s*=\\s*(\\S+)" $log -> current]} {
-            error "no $name current in the log"
+        set power 0.0
+        foreach source [list $name ${name}_inputs] {
+            if {![regexp "\\n$source\\s*=\\s*(\\S+)" $log -> current]} {
+                error "no $source current in the log"
+            }
+            set power [expr {$power - $current * $simTest::vdd}]
         }
         set value {}
         foreach group [liberty::groups $simTest::group leakage_power] {
@@ -294,7 +331,7 @@ test characterise-sim-2.4 {leakage of two states matches a settled transient wit
         if {$value eq ""} {
             error "no leakage_power for $when"
         }
-        lappend outcome [simTest::within $value [expr {-$current * $simTest::vdd * 1e12}] 0.02]
+        lappend outcome [simTest::within $value [expr {$power * 1e12}] 0.02]
     }
     return $outcome
 } -result {within within}
