@@ -36,6 +36,12 @@ Flow
    * - worst arc against sg13g2_nand4_1
      - ``char/compare.tcl``
      - ``reports/liberty_nand8_stk_x1.md``
+   * - leakage and energy of each cell's kit path, per corner
+     - ``char/kit_path.tcl measure CORNER CELL``, then ``report``
+     - ``reports/kit_path_power.md``
+   * - the characteriser on four kit cells against the kit's Liberty
+     - ``char/kit_cells.tcl measure CELL``, then ``report``
+     - ``reports/kit_cells.md``
 
 Every step is one ngspice session with one thread, and make runs the pins of both corners side by side. A session loads one deck per cell, pin and corner, then sets each grid point with ``alter`` on the sources and the load and runs its own ``tran``, so the models load once. The session code (scripts, log parsing, delay and slew measurements and the step check) lives in ``char/ngspice.tcl``, which the sizing bench and the accumulation benches share.
 
@@ -43,13 +49,25 @@ Measurements
 ------------
 
 - Delays run between the 50% points and slews between 20% and 80%, as in the kit's Liberty.
-- The input is an ideal ramp whose 20 to 80% time is the index slew, so the full ramp lasts the slew over 0.6. Each case starts from the DC operating point with the input low, ramps it up, waits for the output to settle and ramps it down. An output more than 2% of the supply away from its rail at the end of either window stops the run.
+- The input is an ideal ramp whose 20 to 80% time is the index slew, so the full ramp lasts the slew over 0.6. Each case starts from the DC operating point with the input low, ramps it up, waits for the output to settle and ramps it down. In the grid it ramps it up once more after another wait. Delays, slews and pin capacitance come from the first two edges. An output more than 2% of the supply away from its rail at the end of any window stops the run.
 - The settling window is 2 ns plus 40 ps per fF of load. The largest time step is 0.25% of that window and at most 10 ps. Halving it at the judged point (0.0966 ns, 23.4 fF) and at the grid's fastest and slowest points may move no delay or slew by more than 0.5 ps. The largest move in ``make lib`` of the CI run of commit cb7f7af was 0.24 ps, at the fastest point of the slow corner.
 - Each arc takes the slowest side state that it allows. Every NAND8 input decides Y only with the other seven high, so the arcs carry no ``when``.
-- Internal energy is the supply's energy in the window of one input edge, less the leakage over the window and, on a rising output, less the load's C V². It is written in pJ in the kit's ``rise_power`` and ``fall_power`` tables.
-- Pin capacitance is the charge that the input source delivers over its swing at the judged point, on each edge, with the output switching.
-- Leakage is taken in every input state with ``op``, and only from the cell's own supply. ``cell_leakage_power`` is their mean, and a sample is written as ``leakage_power`` groups: all inputs high, all low, each input low alone, and the first two to n-1 inputs low (16 groups for the stack, 18 for the domino, whose CLK counts as a ninth input).
-- With CLK high and every data input low, the domino's operating point can settle on a ``dyn`` node between the rails that no evaluation leaves (7.4 nW at tt instead of 0.26 nW, in a run of the leakage step with ``op`` alone before commit 4ac3886). Every state of a clocked cell with its clock high is therefore a transient instead. The clock rises from 0.1 to 0.15 ns out of the reset, and the supply current is averaged from 36 to 40 ns. In runs of the leakage step at tt with the average taken at 20, 40 and 60 ns, before commit 4ac3886, the all-high state read 3% under its operating point at 20 ns, and the mean over all 512 states moved by 0.5% from 20 to 60 ns.
+- The cell's instance in every deck is wired by port name from its subcircuit line, so the order of the extracted netlist's ports does not matter. A port that is neither the output, a supply nor an input of the function stops the run.
+- Internal energy is split between the output's edges. VDD and VSS each have a source, and over the window of one input edge we take the energy that VDD delivers and the energy that VSS takes (the supply voltage times the charge into VSS), each less its leakage over the window. The internal energy of the output edge is their mean less half the load's C V². A rising and a falling output therefore each carry about half of what the cell spends in a cycle, and a power tool that adds half the load's C V² per edge gets the whole. It is written in pJ in the kit's ``rise_power`` and ``fall_power`` tables.
+- Each output edge's energy is read in the last window that makes it, so the edge of the first window is read again in the third, which starts from the state that the cell's own switching left. From the operating point the stack's internal nodes hold more charge than a cycle leaves on them, and that charge would be booked to the falling output. At the judged point of pin H of UNSTAK_NAND8_STK_X1 at tt, 4.2 fC more went into VSS than came from VDD over the first two windows (a grid run before commit 60a63d5). The leakage taken off is the operating point's current at time 0 times the window. The current at a window's end still carries the slow tail of those nodes (0.38 uA from VDD 2.9 ns after the edge in the same run), so it is not used.
+- Pin capacitance is the charge that the input source delivers while the input moves from 10% to 90% of its swing, divided by that part of the swing, at the judged point on each edge. ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``, as in the kit's Liberty. At the judged point most of the output's swing, and the Miller charge that comes with it, follows the input's 90% crossing.
+- Leakage is taken in every input state with ``op``. It is the power that every source delivers to the cell (VDD and each input's driver), so the gate current of a high input counts, as in the kit's Liberty. ``cell_leakage_power`` is the mean over all states, and a sample is written as ``leakage_power`` groups: all inputs high, all low, each input low alone, and the first two to n-1 inputs low (16 groups for the stack, 18 for the domino, whose CLK counts as a ninth input).
+- With CLK high and every data input low, the domino's operating point can settle on a ``dyn`` node between the rails that no evaluation leaves (7.4 nW at tt instead of 0.26 nW, in a run of the leakage step with ``op`` alone before commit 4ac3886). Every state of a clocked cell with its clock high is therefore a transient instead. The clock rises from 0.1 to 0.15 ns out of the reset, and the power of every source is averaged from 36 to 40 ns. In runs of the leakage step at tt with the average taken at 20, 40 and 60 ns, before commit 4ac3886, the all-high state read 3% under its operating point at 20 ns, and the mean over all 512 states moved by 0.5% from 20 to 60 ns.
+
+Agreement with the kit's Liberty
+--------------------------------
+
+``make kit-cells`` runs the characteriser unchanged on four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_nand4_1, input A of each) from the kit's SPICE netlist at typ_1p20V_25C on the kit's 7 by 7 grid, and ``reports/kit_cells.md`` divides every figure by the kit's typical Liberty. We chose the conventions above from these runs.
+
+- Delay and slew agree point by point within 0.81 to 1.14, with means of 0.93 to 0.99.
+- Pin capacitance over the 10 to 90% window reads 0.90 to 1.02 of the kit's. Taken over the whole swing with the output switching, the old measure read 1.20 to 1.32 of the kit's (Unstak design review, Third review, T3).
+- Leakage with every source counted reads 0.95 of the kit's ``cell_leakage_power`` in all four cells. The supply alone read 0.68 in the same review, and most of the difference is gate current drawn from the high inputs.
+- The energy of a cycle (``rise_power`` plus ``fall_power``) reads 1.09 to 1.19 of the kit's in the mean. The kit does not state how it splits that energy between the edges, so we worked the split out from its tables. In sg13g2_inv_1 its two tables are nearly equal, and our mean of supply and ground energy gives 1.12 and 1.06 of them. In the stacked cells the kit books more to the edge whose stack has the internal nodes. For input A of sg13g2_nand4_1 our rising table is 1.59 times the kit's and our falling one 1.01 times, and for input A of sg13g2_nor2_1 0.83 and 1.79 times. In runs of the characteriser before commit 60a63d5 on these cells and on inputs B of sg13g2_nand2_1 and D of sg13g2_nand4_1, we tried the supply's energy alone (the old convention), the mean of supply and ground, half of the cycle's energy on each edge, and the side inputs' energy added, and none reproduced the kit's split. Our convention is therefore stated in the Liberty header, and comparisons with the kit use the energy of a whole cycle.
 
 Grid and max_capacitance
 ------------------------
@@ -141,20 +159,26 @@ Checks of our own
      - hand calculation of an inverting RC cell (20k up, 10k down) into 23.4 fF, driven by the characteriser's ramp (``tests/cases/char_rc.spice``)
      - 1%
    * - pin capacitance, energy, leakage
-     - the same RC cell's 2 fF input capacitor, zero internal energy and 1G supply resistor
-     - 1%
+     - the same RC cell's 2 fF input capacitor, whose charge returns through VSS (so its internal energy is plus half its C V² on the falling output and minus half on the rising one), and its 1G supply resistor
+     - 1% (energy: 1% of the load's C V²)
+   * - wiring by port name
+     - the same RC cell with its ports in another order (``tests/cases/char_rc_permuted.spice``), and instance lines with a port missing or unknown
+     - 0.1%
    * - slew of pin H, both edges
      - a second deck whose waveform is read and interpolated in Tcl (``tests/cases/second_edge.sp``)
      - 2%
    * - internal energy of pin H, both edges
-     - the same waveform, integrated in Tcl over other windows
+     - the same waveform's supply and ground currents, integrated in Tcl over other windows
      - 5%
-   * - rise capacitance of pin H
-     - a 5 uA current source charging the pin to the supply (``tests/cases/second_pin.sp``)
-     - 10%
+   * - rise and fall capacitance of pin H
+     - the same waveform's input current, integrated in Tcl between the 10% and 90% crossings that it finds
+     - 3%
    * - leakage, all high and A low
-     - a settled transient of two copies on their own supplies (``tests/cases/second_leakage.sp``)
+     - a settled transient of two copies, each with its supply and its high inputs on sources of their own (``tests/cases/second_leakage.sp``)
      - 2%
+   * - leakage and energy of the kit paths, kit cells against the kit's Liberty
+     - ``tests/kit_path.test``: the largest energy and the least and largest ratio in either order, missing tables and edges, ratios that are not positive
+     -
    * - max_capacitance search, worst pins, slowest side state, grid, settling, Liberty and LEF reading, Verilog delays
      - limit, order and garbled-input cases in ``tests/characterise.test``, ``tests/liberty.test``, ``tests/verilog.test`` and ``tests/compare.test``
      -
@@ -165,4 +189,4 @@ Checks of our own
      - a boundary just inside and just past each end of the search, a search past its step limit, a level just past 10% and a delay just past 10% each way, missing and garbled measurements, in ``tests/constraints.test``
      -
 
-In ``tclsh tests/all.tcl`` after ``make lib``, the RC cell's delays and slews came within 0.02% of the hand calculation, its fall capacitance within 0.5%, and the second simulations of pin H within 0.01% for slew, 0.2% and 2.3% for the falling and rising energy, 1.4% for the rise capacitance and 0.01% for leakage. The second simulations of pin H run at the typical corner only. The constant-current deck first gave 2.83 fF against 4.58 fF. Its 1T resistor, which only gives the pin a DC path, let the gate's few pA of leakage lift the pin before the ramp, and 1G fixed it.
+In ``tclsh tests/characterise_sim.test`` after ``make lib``, run in the work tree before commit 60a63d5, the RC cell's delays and slews came within 0.02% of the hand calculation, its capacitances within 0.01%, its internal energies at 1.41 and -1.46 fJ against plus and minus 1.44 fJ, and the permuted cell's figures equal to the plain one's. The second simulations of pin H agreed within 0.02% for slew, 1.4% and 2.1% for the falling and rising energy, 0.2% and 0.9% for the rise and fall capacitance, and 0.01% for leakage. They run at the typical corner only.
