@@ -152,3 +152,23 @@ Against 1380 s of core time for the stack alone, the domino adds about 23 core-m
 Run alone afterwards in the work tree, `tests/constraints.test` took 8.2 s and `tests/block.test` 0.9 s, with its two OpenSTA runs of the planted netlists.
 
 The 2-core run was not measured in this issue. Scaled from the last 2-core run (25 min 40 s with 23 core-minutes of characterisation) by the added 23 core-minutes over two cores, it would take about 37 minutes, which is an estimate and not a run.
+
+## Characteriser repairs
+
+The run below was made on 2026-12-20 from a fresh clone of commit ae89d81, with an empty HOME, on the same 8-core machine.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` (`make -j8 test`) | 8 | 18 min 59 s |
+
+It ended with `537 passed, 0 failed` (one listed miss, ca-design-2.2) and `SIGNOFF OPEN`, and left the clone as committed.
+
+The characterisation stage, with the two new comparisons, was run alone in the work tree before commit 60a63d5, after a change to the characteriser that makes every pin of both cells run again.
+
+| Run | Cores | Wall time | Core time (user and system) |
+|---|---|---|---|
+| `make -j8 lib verilog lib-report kit-path kit-cells` | 8 | 517 s | 3970 s |
+
+Against 2762 s before, the grid cases are half as long again, because each repeats its first input edge for the energy, and the kit path and kit cell runs add their sessions. The kit path of each cell takes about 40 s per corner on one core (44 s and 38 s at typ_1p20V_25C), and the kit cells run four sessions of 52 transients each beside the cells' pins.
+
+The 2-core run was not measured in this issue. Scaled from the last estimate of 37 minutes by the added 20 core-minutes over two cores, it would take about 47 minutes, which is an estimate and not a run.
