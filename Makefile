@@ -11,13 +11,13 @@ LAYOUT_PROCS := $(wildcard layout/*.tcl)
 MAGS := $(DRAWN:%=$(BUILD)/mag/%.mag)
 LEFS := $(DRAWN:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report kit-path kit-cells signoff test comb comb-check ca-fmin ca-window ca-budget
+.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report kit-path kit-cells signoff test comb comb-check ca-fmin ca-window ca-scale ca-budget
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views signoff
 
-views: template schematics layout lef extract lib verilog lib-report kit-path kit-cells block sizing comb ca-fmin ca-window ca-budget
+views: template schematics layout lef extract lib verilog lib-report kit-path kit-cells block sizing comb ca-fmin ca-window ca-scale ca-budget
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must point at a folder holding ihp-sg13g2" >&2; exit 1; }
@@ -106,6 +106,19 @@ ca-window: $(CORNERS:%=$(BUILD)/ca_window/%/result.tcl)
 
 $(BUILD)/ca_window/%/result.tcl: char/ca_window.tcl benches/ca_window.sp $(NGSPICE_LAYER) $(CA_NETLIST) $(BUILD)/ca_fmin/fmin.txt
 	tclsh char/ca_window.tcl run $*
+
+# COMB SCALE
+# Each design and corner is one ngspice session, so make -j runs them side
+# by side. drawn is the schematic, and every other design replaces its core
+# with benches/probes/ca_DESIGN.spice.
+CA_DESIGNS := drawn replica replica_fingers
+
+ca-scale: $(foreach design,$(CA_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/range.tcl))
+	tclsh char/ca_scale.tcl report $(CA_DESIGNS)
+
+$(BUILD)/ca_scale/%/range.tcl: char/ca_scale.tcl char/ca_window.tcl benches/ca_scale.sp $(NGSPICE_LAYER) \
+  $(CA_NETLIST) $(wildcard benches/probes/ca_*.spice)
+	tclsh char/ca_scale.tcl run $(subst /, ,$*)
 
 # MISMATCH BUDGET
 # The pulse width comes from the window results and the comb density from

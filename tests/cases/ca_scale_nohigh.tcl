@@ -1,0 +1,5 @@
+# Written by char/ca_scale.tcl; do not edit.
+low 0.859
+low_open 0
+high_open 0
+empty 0
