@@ -217,6 +217,58 @@ We sized in the plan's order. The sweep scales the first inverter and the evalua
 
 Every point passes 2 sigma. The margin peaks near scale 2 and falls beyond it, because the larger sense inverter loads CL and the comb must grow with it. We drew scale 1: a third of scale 0.5's predicted miss rate for 3 um2 more, and 20 um2 less than the peak. At equal margins every point predicts better than 99% at tt, so the plan's estimate that 99% needs a much larger cell does not hold for this circuit. C is drawn at 0.9 fF rather than the equal-margin 0.874 fF, because at 0.874 fF the tt window's lower edge comes to within 1.44 times of the pulse (``tclsh char/ca_window.tcl scaled 0.9711``), under the 1.5 times that the window bench asks. That moves the budget's margin from 3.29 to 2.56 sigma and the predicted yield from 99.78% to 98.3%, a trade of mismatch margin for pulse margin. The comb is then 0.9 fF per branch, about 1.1 um2 of Metal1 and Metal2 at Magic's density, and the cell comes to about 72.5 um2 on the sweep's estimate, 2.3 times the kit path's 30.84 um2. The layout will give the true area.
 
+Comb scale
+----------
+
+The comb's value in silicon is not the value that sign-off simulates. Magic's sidewall fit reads the comb about 1.9 times the field solution, and with the kit's line-width spread the physical comb holds about 0.38 to 0.57 of the extracted value (Unstak design review, Third review, T1). Every accumulation cell must therefore decide correctly at tt and ss with all its combs scaled together by any k from 0.38 to 1.0, where k = 1 is the extracted value and 0.38 the lowest physical one. This is a design requirement of the cell from now on.
+
+The comb-scale bench (``make ca-scale``, report "Decision of UNSTAK_NAND8_CA_X1 against the scale of its combs") multiplies every capacitor of the netlist by k and runs the cell with its own evaluate pulse through every deciding vector, with both histories of S1, for 10 ns of CLK high. It bisects the lowest and the highest k at which every vector reads correctly, to 0.005. A design other than the schematic is the schematic with its core replaced by ``benches/probes/ca_DESIGN.spice``.
+
+Designs tried
+~~~~~~~~~~~~~
+
+.. list-table:: k range at both corners (``make ca-scale``, or the probe named), and the area estimate of the mismatch budget's sweep (row from the fingers, comb at Magic's 0.80 fF/um2)
+   :header-rows: 1
+
+   * - Design
+     - k range, tt
+     - k range, ss
+     - Area (um2)
+   * - as drawn, 0.9 fF per branch, sense inverter N 1/0.26, P 0.3/0.26
+     - 0.859 to 1.103
+     - 0.822 to 1.056
+     - 72.5
+   * - load comb: 7.2 fF of the same comb from CL to VSS, sense inverter re-skewed
+     - none found
+     - not run
+     - 81.5
+   * - large combs: 11 fF per branch, sense inverter re-skewed
+     - none found
+     - not run
+     - 173.5
+   * - replica sense point, replica devices as single fingers (``ca_replica``)
+     - 0.362 to 1.917
+     - 0.146 to 3.728
+     - not drawable
+   * - replica sense point, replica devices in fingers of 1 um or less (``ca_replica_fingers``)
+     - wrong at k = 1
+     - 0.158 to 1.554
+     - 108.7
+
+The two designs on the sense inverter were run as probes of the cell with its own pulse at tt, before commit 3f3f32e, with k from 0.38 to 1.3.
+
+- **Load comb.** With CL loaded by a comb of the same geometry to VSS, the step would depend only on comb ratios if the comb dominated CL's device capacitance. The levels at the peak of CL came to 0.291 V with all inputs high and 0.258 V with one low at k = 1, and neither of two sense inverters (N 2/0.13 with P 0.15/0.5, N 2/0.26 with P 0.15/1) switched between them. Fitting charge sharing to the large-comb probe below gives about 5.3 fF of device capacitance on CL. By charge sharing, the level of all inputs high at k = 0.38 only rises above that of one input low at k = 1 when the comb on CL exceeds about ten times that (about 55 fF), whatever share of it goes to VSS, and the step shrinks with every fF that goes there.
+- **Large combs.** With 11 fF per branch, CL peaked at 0.645 V with all inputs high at k = 0.38, under the 0.701 V of one input low at k = 1, so no fixed threshold serves the range. The plates also charge less completely within the pulse as the comb grows, which adds a dependence on k of its own.
+- **Replica sense point.** A replica branch drives 7.5 combs onto a node CR, and half a comb hangs on CR from a cleared plate, so CR holds CL's capacitance and sits between the levels of eight and seven high inputs. A PMOS pair compares CL with CR while RST is low, and the existing keeper latches its output. CR moves with k and with the plate level as CL does. With single-finger replica devices the cell meets the requirement at both corners, from 0.362 at tt.
+- **The same in fingers.** Split into fingers as a row draws them, the replica's junctions change, and the cell reads one input low as all high at k = 1 at tt. In a probe with the comparator's tail held off, before commit 3f3f32e, CL lay 21 mV under CR with all inputs high at k = 1 at tt, where about 25 mV above was intended. The replica's capacitance is therefore not matched to CL's, and the comparator's output level sets a threshold of its own. Both must be mended before the design can be drawn.
+
+We choose the replica sense point, because it is the only design tried that covers the range, and because it covers it for the reason the paper gives. The matched replica, the comparator's offset budget, the yield-against-area sweep, the f_min bench and the schematic are not done yet, and ``signoff/pending`` holds them.
+
+The ratio argument of Equation 9
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners, because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. In the single-finger probe design the range grows to 0.362 to 1.917.
+
 Minimum frequency
 -----------------
 
