@@ -111,7 +111,7 @@ $(BUILD)/ca_window/%/result.tcl: char/ca_window.tcl benches/ca_window.sp $(NGSPI
 # Each design and corner is one ngspice session, so make -j runs them side
 # by side. drawn is the schematic, and every other design replaces its core
 # with benches/probes/ca_DESIGN.spice.
-CA_DESIGNS := drawn replica replica_fingers
+CA_DESIGNS := drawn replica replica_fingers replica_latch
 
 ca-scale: $(foreach design,$(CA_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/range.tcl))
 	tclsh char/ca_scale.tcl report $(CA_DESIGNS)

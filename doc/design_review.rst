@@ -179,7 +179,7 @@ The third review measured the drawn cells against references outside the project
      - Magic's sidewall fit reads a minimum-pitch comb 1.8 to 1.9 times the field solution, and with the kit's line-width spread the physical comb holds about 0.38 to 0.57 of the extracted value. The drawn accumulation cell decides correctly only for a comb within about 12% of its drawn value.
      - high
      - Every accumulation cell must decide correctly at tt and ss with all its combs scaled together by any k from 0.38 to 1.0, so the decision is made ratiometric in metal.
-     - The comb-scale bench (``make ca-scale``). The schematic covers k from 0.859 to 1.056 at both corners, which own test ca-scale-5.1 holds as a listed miss. A replica sense point covers 0.362 to 1.917 with single-finger replica devices and fails at k = 1 at tt in fingers, so the cell's new design is not settled (UNSTAK_NAND8_CA_X1 circuit design, Comb scale), and the run on the extracted cell comes with the layout.
+     - The comb-scale bench (``make ca-scale``). The schematic covers k from 0.859 to 1.056 at both corners, which own test ca-scale-5.1 holds as a listed miss. A matched replica sense point with a clocked latch covers 0.05 or less to 1.976, but it is not sized for mismatch yet (UNSTAK_NAND8_CA_X1 circuit design, Comb scale), and the run on the extracted cell comes with the layout.
    * - T2
      - The kit's mismatch sections move the transistors only, so a Monte Carlo misses the comb's global spread, which decides the accumulation cell's function.
      - medium
