@@ -254,6 +254,10 @@ Designs tried
      - wrong at k = 1
      - 0.158 to 1.554
      - 108.7
+   * - matched replica and clocked latch (``ca_replica_latch``)
+     - 0.05 or less to 1.976
+     - 0.05 or less to 2.116
+     - 130.5
 
 The two designs on the sense inverter were run as probes of the cell with its own pulse at tt, before commit 3f3f32e, with k from 0.38 to 1.3.
 
@@ -262,12 +266,14 @@ The two designs on the sense inverter were run as probes of the cell with its ow
 - **Replica sense point.** A replica branch drives 7.5 combs onto a node CR, and half a comb hangs on CR from a cleared plate, so CR holds CL's capacitance and sits between the levels of eight and seven high inputs. A PMOS pair compares CL with CR while RST is low, and the existing keeper latches its output. CR moves with k and with the plate level as CL does. With single-finger replica devices the cell meets the requirement at both corners, from 0.362 at tt.
 - **The same in fingers.** Split into fingers as a row draws them, the replica's junctions change, and the cell reads one input low as all high at k = 1 at tt. In a probe with the comparator's tail held off, before commit 3f3f32e, CL lay 21 mV under CR with all inputs high at k = 1 at tt, where about 25 mV above was intended. The replica's capacitance is therefore not matched to CL's, and the comparator's output level sets a threshold of its own. Both must be mended before the design can be drawn.
 
-We choose the replica sense point, because it is the only design tried that covers the range, and because it covers it for the reason the paper gives. The matched replica, the comparator's offset budget, the yield-against-area sweep, the f_min bench and the schematic are not done yet, and ``signoff/pending`` holds them.
+- **Matched replica and clocked latch.** Nine copies of the branch itself set CR: seven with the input high and a full comb, one with the input high and half a comb, and one with the input low and half a comb. CR then has CL's plates and junctions as well as its combs. The pulse generator also gives out its delayed clock CLKD, and a PMOS-input latch (a StrongARM with its reset to VSS) is enabled once CLKD is high and EV is low, so it compares CL with CR after the branches are isolated and then holds the decision for the rest of CLK high without static current. A dummy inverter loads the latch's other output as Y's inverter loads OUTR. In a probe before commit 4e99181 without the dummy, with the latch enabled on CLKD alone while EV was still falling, the latch read every vector as one input low at tt. This design covers the range at both corners with room at both ends.
+
+We choose the matched replica and clocked latch. It is the only design tried that covers the range in devices that a row can draw, and it covers it for the reason the paper gives. It is not sized yet. In probes of the design at tt before commit 4e99181, CL lay 21.5 mV above CR with all inputs high and 13.2 mV under it with one input low at k = 1 when the latch was enabled (22.9 and 17.9 mV at k = 0.47), and an offset source in series with the latch's CR input flipped the decision at 10 to 20 mV, in steps of 5 mV, at tt and ss and k = 1, 0.47 and 0.38. The smallest margins, between 5 and 10 mV, were one input low at tt and all inputs high at ss, both at k = 1. The latch's input pair alone (PMOS 1/0.26) has an offset spread of about 6 mV from the kit's mismatch parameters, and the branches and the replica add about 2.5 mV each, so the design stands at about 1 sigma. The latch's offset and the asymmetry of 2.5 to 4 mV between the two sides must be sized out. The mismatch budget, the yield-against-area sweep, the window and f_min benches and the schematic are written for the single-ended sense inverter and are not redone for this design yet, and ``signoff/pending`` holds them.
 
 The ratio argument of Equation 9
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners, because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. In the single-finger probe design the range grows to 0.362 to 1.917.
+The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners, because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. With a matched replica and a latch that compares after the pulse, the range grows to 0.05 or less up to 1.976.
 
 Minimum frequency
 -----------------
