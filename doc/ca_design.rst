@@ -268,7 +268,43 @@ The two designs on the sense inverter were run as probes of the cell with its ow
 
 - **Matched replica and clocked latch.** Nine copies of the branch itself set CR: seven with the input high and a full comb, one with the input high and half a comb, and one with the input low and half a comb. CR then has CL's plates and junctions as well as its combs. The pulse generator also gives out its delayed clock CLKD, and a PMOS-input latch (a StrongARM with its reset to VSS) is enabled once CLKD is high and EV is low, so it compares CL with CR after the branches are isolated and then holds the decision for the rest of CLK high without static current. A dummy inverter loads the latch's other output as Y's inverter loads OUTR. In a probe before commit 4e99181 without the dummy, with the latch enabled on CLKD alone while EV was still falling, the latch read every vector as one input low at tt. This design covers the range at both corners with room at both ends.
 
-We choose the matched replica and clocked latch. It is the only design tried that covers the range in devices that a row can draw, and it covers it for the reason the paper gives. It is not sized yet. In probes of the design at tt before commit 4e99181, CL lay 21.5 mV above CR with all inputs high and 13.2 mV under it with one input low at k = 1 when the latch was enabled (22.9 and 17.9 mV at k = 0.47), and an offset source in series with the latch's CR input flipped the decision at 10 to 20 mV, in steps of 5 mV, at tt and ss and k = 1, 0.47 and 0.38. The smallest margins, between 5 and 10 mV, were one input low at tt and all inputs high at ss, both at k = 1. The latch's input pair alone (PMOS 1/0.26) has an offset spread of about 6 mV from the kit's mismatch parameters, and the branches and the replica add about 2.5 mV each, so the design stands at about 1 sigma. The latch's offset and the asymmetry of 2.5 to 4 mV between the two sides must be sized out. The mismatch budget, the yield-against-area sweep, the window and f_min benches and the schematic are written for the single-ended sense inverter and are not redone for this design yet, and ``signoff/pending`` holds them.
+We choose the matched replica and clocked latch. It is the only design tried that covers the range in devices that a row can draw, and it covers it for the reason the paper gives. It is not sized yet. In probes of the design at tt before commit 4e99181, CL lay 21.5 mV above CR with all inputs high and 13.2 mV under it with one input low at k = 1 when the latch was enabled (22.9 and 17.9 mV at k = 0.47), and an offset source in series with the latch's CR input flipped the decision at 10 to 20 mV, in steps of 5 mV, at tt and ss and k = 1, 0.47 and 0.38. The smallest margins, between 5 and 10 mV, were one input low at tt and all inputs high at ss, both at k = 1. The latch's input pair alone (PMOS 1/0.26) has an offset spread of about 6 mV from the kit's mismatch parameters, and the branches and the replica add about 2.5 mV each, so the design stands at about 1 sigma. Monte Carlo probes before commit ab4d815 bear that out. Each draw of the kit's mismatch section ran one vector, 50 draws a vector, seeds 11, 12 and 21 to 23:
+
+.. list-table:: Misses in 50 draws with one input low, and with all inputs high
+   :header-rows: 1
+
+   * - Latch input pair
+     - Comb per branch
+     - Corner
+     - k = 1
+     - k = 0.47
+   * - PMOS 1/0.26
+     - 0.9 fF
+     - tt
+     - 11 and 3
+     - 6 and 0
+   * - PMOS 1/0.26
+     - 0.9 fF
+     - ss
+     - 14 and 10
+     - 8 and 11
+   * - PMOS 1/0.26
+     - 1.8 fF
+     - tt
+     - 24 and 5
+     - 9 and 2
+   * - PMOS 2/0.5
+     - 0.9 fF
+     - tt
+     - 22 and 3
+     - 11 and 9
+   * - PMOS 2/0.5
+     - 1.8 fF
+     - tt
+     - 30 and 0
+     - 13 and 1
+
+A larger input pair and a larger comb make the one-low misses worse, not better, so the misses are not the latch's random offset alone. They point at a systematic offset between CL and CR that grows with the comb. The likely source is the replica's half plates: a plate that drives half a comb moves differently from one that drives a whole one when EV falls, and a floating plate behind half a comb takes a different share of CR's charge than a floating plate behind a whole one takes of CL's. The replica must be rebuilt so that every plate on CR carries a whole comb's load, and then sized against the Monte Carlo. The mismatch budget, the yield-against-area sweep, the window and f_min benches and the schematic are written for the single-ended sense inverter and are not redone for this design yet, and ``signoff/pending`` holds them.
 
 The ratio argument of Equation 9
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
