@@ -172,3 +172,19 @@ The characterisation stage, with the two new comparisons, was run alone in the w
 Against 2762 s before, the grid cases are half as long again, because each repeats its first input edge for the energy, and the kit path and kit cell runs add their sessions. The kit path of each cell takes about 40 s per corner on one core (44 s and 38 s at typ_1p20V_25C), and the kit cells run four sessions of 52 transients each beside the cells' pins.
 
 The 2-core run was not measured in this issue. Scaled from the last estimate of 37 minutes by the added 20 core-minutes over two cores, it would take about 47 minutes, which is an estimate and not a run.
+
+## Comb-scale bench of the accumulation cell
+
+The runs below were made on 2026-12-20 from fresh clones, with an empty HOME, on the same 8-core machine.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` of commit ecfbad1 (`make -j8 test`, two designs in `ca-scale`) | 8 | 24 min 31 s |
+| `.ci/run` of commit e09e007 (four designs) | 8 | 26 min 11 s |
+| `.ci/run` of commit 8b12b87 (four designs) | 8 | 23 min 54 s |
+
+Each ended with `556 passed, 0 failed` (two listed misses, ca-design-2.2 and ca-scale-5.1) and `SIGNOFF OPEN`, and left the clone as committed. Scratch ngspice probes of the accumulation candidates ran beside the first two, so they are slower than the machine alone. The third had one Monte Carlo probe beside it for its first 12 minutes.
+
+`ca-scale` runs one ngspice session per design and corner, eight in all, each a bisection of both edges of k through every deciding vector. One session of the schematic at typ_1p20V_25C took 198 s on one core when run alone in the work tree before commit 3f3f32e. The stage adds about 30 core-minutes to the run, and its sessions overlap the characterisation.
+
+The 2-core run was not measured in this issue. Scaled from the estimate of 47 minutes by the added 30 core-minutes over two cores, it would take about 62 minutes, which is an estimate and not a run, and would pass the 60-minute budget of the specification if it held.
