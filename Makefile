@@ -109,9 +109,11 @@ $(BUILD)/ca_window/%/result.tcl: char/ca_window.tcl benches/ca_window.sp $(NGSPI
 
 # COMB SCALE
 # Each design and corner is one ngspice session, so make -j runs them side
-# by side. drawn is the schematic, and every other design replaces its core
-# with benches/probes/ca_DESIGN.spice.
-CA_DESIGNS := drawn replica replica_fingers replica_latch
+# by side. drawn is the schematic, and every other design replaces its
+# subcircuits with those of benches/probes/ca_DESIGN.spice. The build runs
+# the schematic and the chosen design, and the designs that were set aside
+# run with CA_DESIGNS="drawn replica replica_fingers replica_latch".
+CA_DESIGNS ?= drawn replica_latch
 
 ca-scale: $(foreach design,$(CA_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/range.tcl))
 	tclsh char/ca_scale.tcl report $(CA_DESIGNS)

@@ -222,12 +222,12 @@ Comb scale
 
 The comb's value in silicon is not the value that sign-off simulates. Magic's sidewall fit reads the comb about 1.9 times the field solution, and with the kit's line-width spread the physical comb holds about 0.38 to 0.57 of the extracted value (Unstak design review, Third review, T1). Every accumulation cell must therefore decide correctly at tt and ss with all its combs scaled together by any k from 0.38 to 1.0, where k = 1 is the extracted value and 0.38 the lowest physical one. This is a design requirement of the cell from now on.
 
-The comb-scale bench (``make ca-scale``, report "Decision of UNSTAK_NAND8_CA_X1 against the scale of its combs") multiplies every capacitor of the netlist by k and runs the cell with its own evaluate pulse through every deciding vector, with both histories of S1, for 10 ns of CLK high. It bisects the lowest and the highest k at which every vector reads correctly, to 0.005. A design other than the schematic is the schematic with its core replaced by ``benches/probes/ca_DESIGN.spice``.
+The comb-scale bench (``make ca-scale``, report "Decision of UNSTAK_NAND8_CA_X1 against the scale of its combs") runs the schematic and the chosen design in the build. It multiplies every capacitor of the netlist by k and runs the cell with its own evaluate pulse through every deciding vector, with both histories of S1, for 10 ns of CLK high. It bisects the lowest and the highest k at which every vector reads correctly, to 0.005. A design other than the schematic is the schematic with its core replaced by ``benches/probes/ca_DESIGN.spice``.
 
 Designs tried
 ~~~~~~~~~~~~~
 
-.. list-table:: k range at both corners (``make ca-scale``, or the probe named), and the area estimate of the mismatch budget's sweep (row from the fingers, comb at Magic's 0.80 fF/um2)
+.. list-table:: k range at both corners (``make ca-scale`` with all four designs in the CI run of commit e09e007, or the probe named), and the area estimate of the mismatch budget's sweep (row from the fingers, comb at Magic's 0.80 fF/um2)
    :header-rows: 1
 
    * - Design

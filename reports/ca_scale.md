@@ -8,14 +8,8 @@ Every capacitor of the netlist is multiplied by one factor k, so k = 1 is the co
 | --- | --- | ---: | ---: |
 | drawn | typ_1p20V_25C | 0.859 | 1.103 |
 | drawn | slow_1p08V_125C | 0.822 | 1.056 |
-| replica | typ_1p20V_25C | 0.362 | 1.917 |
-| replica | slow_1p08V_125C | 0.146 | 3.728 |
-| replica_fingers | typ_1p20V_25C | none, wrong at k = 1 | none, wrong at k = 1 |
-| replica_fingers | slow_1p08V_125C | 0.158 | 1.554 |
 | replica_latch | typ_1p20V_25C | 0.050 or less | 1.976 |
 | replica_latch | slow_1p08V_125C | 0.050 or less | 2.116 |
 
 - drawn: k from 0.859 to 1.056 at both corners, so the requirement is not met.
-- replica: k from 0.362 to 1.917 at both corners, so the requirement is met.
-- replica_fingers: wrong at k = 1 at one corner or more, so the requirement is not met.
 - replica_latch: k from 0.050 to 1.976 at both corners, so the requirement is met.

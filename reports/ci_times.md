@@ -185,6 +185,4 @@ The runs below were made on 2026-12-20 from fresh clones, with an empty HOME, on
 
 Each ended with `556 passed, 0 failed` (two listed misses, ca-design-2.2 and ca-scale-5.1) and `SIGNOFF OPEN`, and left the clone as committed. Scratch ngspice probes of the accumulation candidates ran beside the first two, so they are slower than the machine alone. The third had one Monte Carlo probe beside it for its first 12 minutes.
 
-`ca-scale` runs one ngspice session per design and corner, eight in all, each a bisection of both edges of k through every deciding vector. One session of the schematic at typ_1p20V_25C took 198 s on one core when run alone in the work tree before commit 3f3f32e. The stage adds about 30 core-minutes to the run, and its sessions overlap the characterisation.
-
-The 2-core run was not measured in this issue. Scaled from the estimate of 47 minutes by the added 30 core-minutes over two cores, it would take about 62 minutes, which is an estimate and not a run, and would pass the 60-minute budget of the specification if it held.
+`ca-scale` runs one ngspice session per design and corner, each a bisection of both edges of k through every deciding vector. One session of the schematic at typ_1p20V_25C took 198 s on one core when run alone in the work tree before commit 3f3f32e. With four designs the stage adds about 30 core-minutes, which would bring the 2-core estimate to about 62 minutes, over the specification's 60. The build therefore now runs only the schematic and the chosen design, about 15 core-minutes, and the set-aside designs run on request. Scaled from the estimate of 47 minutes by 15 core-minutes over two cores, the 2-core run would take about 55 minutes, which is an estimate and not a run.
