@@ -304,7 +304,7 @@ We choose the matched replica and clocked latch. It is the only design tried tha
      - 30 and 0
      - 13 and 1
 
-A larger input pair and a larger comb make the one-low misses worse, not better, so the misses are not the latch's random offset alone. Two more probes before commit fe70427 looked at the replica's half plates. With a second half comb from the half-driven plate to VSS, so that the plate carries a whole comb's load, and with half-width switch and follower on the floating half plate, the levels at the latch's enable became symmetric (17.8 mV above CR and 16.8 mV under it at k = 1, tt). The misses stayed at 10 of 50 with one input low and 3 with all high at k = 1 (seed 41), and 4 and 1 at k = 0.47 (seed 42 for twice the comb gave 19 and 10). What is left is a signal of about 17 mV against a random spread of about 7 mV and an offset of the latch's own towards all inputs high. The signal is small partly because the driven plates stand at 0.56 V at the latch's enable in the probe, against 0.773 V at the 50% point of the falling pulse in the budget's levels deck, most likely because the follower shares their charge with the switch's drain as EV falls. A larger comb did not raise the signal at the enable. In a last probe before commit X the latch was enabled by CLKD alone, while EV is still high, with the balanced half plates. The plates then stood at 0.776 V at the enable and the levels at 28.7 mV above CR and 22.3 mV under it (k = 1, tt). The misses fell to 7 of 50 with one input low and 6 with all high at k = 1 and none at k = 0.47 at tt (seed 51), and to 6 and 2 at k = 1 and 5 and 3 at k = 0.47 at ss (seed 52). A miss rate near 13% at a margin of about 25 mV puts the input-referred spread near 20 mV, well above the 6 mV of the input pair, so the latch's own near-minimum cross-coupled devices most likely dominate it. The next design step is a latch whose regenerating devices are sized against that spread, or a preamplifier in front of it, then the comb, all against the Monte Carlo. The mismatch budget, the yield-against-area sweep, the window and f_min benches and the schematic are written for the single-ended sense inverter and are not redone for this design yet, and ``signoff/pending`` holds them.
+A larger input pair and a larger comb make the one-low misses worse, not better, so the misses are not the latch's random offset alone. Two more probes before commit fe70427 looked at the replica's half plates. With a second half comb from the half-driven plate to VSS, so that the plate carries a whole comb's load, and with half-width switch and follower on the floating half plate, the levels at the latch's enable became symmetric (17.8 mV above CR and 16.8 mV under it at k = 1, tt). The misses stayed at 10 of 50 with one input low and 3 with all high at k = 1 (seed 41), and 4 and 1 at k = 0.47 (seed 42 for twice the comb gave 19 and 10). What is left is a signal of about 17 mV against a random spread of about 7 mV and an offset of the latch's own towards all inputs high. The signal is small partly because the driven plates stand at 0.56 V at the latch's enable in the probe, against 0.773 V at the 50% point of the falling pulse in the budget's levels deck, most likely because the follower shares their charge with the switch's drain as EV falls. A larger comb did not raise the signal at the enable. In a last probe before commit 0d4bf51 the latch was enabled by CLKD alone, while EV is still high, with the balanced half plates. The plates then stood at 0.776 V at the enable and the levels at 28.7 mV above CR and 22.3 mV under it (k = 1, tt). The misses fell to 7 of 50 with one input low and 6 with all high at k = 1 and none at k = 0.47 at tt (seed 51), and to 6 and 2 at k = 1 and 5 and 3 at k = 0.47 at ss (seed 52). A miss rate near 13% at a margin of about 25 mV puts the input-referred spread near 20 mV, well above the 6 mV of the input pair, so the latch's own near-minimum cross-coupled devices most likely dominate it. The next design step is a latch whose regenerating devices are sized against that spread, or a preamplifier in front of it, then the comb, all against the Monte Carlo. The mismatch budget, the yield-against-area sweep, the window and f_min benches and the schematic are written for the single-ended sense inverter and are not redone for this design yet, and ``signoff/pending`` holds them.
 
 The ratio argument of Equation 9
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
