@@ -309,7 +309,7 @@ A larger input pair and a larger comb make the one-low misses worse, not better,
 The ratio argument of Equation 9
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners, because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. With a matched replica and a latch that compares after the pulse, the range grows to 0.05 or less up to 1.976.
+The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners (``make ca-scale`` in the CI run of commit e09e007), because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. With a matched replica and a latch that compares after the pulse, the range grows to 0.05 or less up to 1.976 in the same run.
 
 Minimum frequency
 -----------------

@@ -62,7 +62,7 @@ Measurements
 Agreement with the kit's Liberty
 --------------------------------
 
-``make kit-cells`` runs the characteriser unchanged on four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_nand4_1, input A of each) from the kit's SPICE netlist at typ_1p20V_25C on the kit's 7 by 7 grid, and ``reports/kit_cells.md`` divides every figure by the kit's typical Liberty. We chose the conventions above from these runs.
+``make kit-cells`` runs the characteriser unchanged on four kit cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_nand4_1, input A of each) from the kit's SPICE netlist at typ_1p20V_25C on the kit's 7 by 7 grid, and ``reports/kit_cells.md`` divides every figure by the kit's typical Liberty. We chose the conventions above from these runs. The ratios below are from ``make kit-cells`` in the CI run of commit ae89d81.
 
 - Delay and slew agree point by point within 0.81 to 1.14, with means of 0.93 to 0.99.
 - Pin capacitance over the 10 to 90% window reads 0.90 to 1.02 of the kit's. Taken over the whole swing with the output switching, the old measure read 1.20 to 1.32 of the kit's (Unstak design review, Third review, T3).
