@@ -98,7 +98,7 @@ NGSPICE_LAYER := char/ngspice.tcl char/corners.tcl
 
 ca-fmin: $(BUILD)/ca_fmin/fmin.txt
 
-$(BUILD)/ca_fmin/fmin.txt: char/ca_fmin.tcl benches/ca_fmin.sp $(NGSPICE_LAYER) $(CA_NETLIST)
+$(BUILD)/ca_fmin/fmin.txt: char/ca_fmin.tcl char/ca_scale.tcl benches/ca_fmin.sp $(NGSPICE_LAYER) $(CA_NETLIST)
 	tclsh char/ca_fmin.tcl
 
 ca-window: $(CORNERS:%=$(BUILD)/ca_window/%/result.tcl)
@@ -111,9 +111,9 @@ $(BUILD)/ca_window/%/result.tcl: char/ca_window.tcl benches/ca_window.sp $(NGSPI
 # Each design and corner is one ngspice session, so make -j runs them side
 # by side. drawn is the schematic, and every other design replaces its
 # subcircuits with those of benches/probes/ca_DESIGN.spice. The build runs
-# the schematic and the chosen design, and the designs that were set aside
-# run with CA_DESIGNS="drawn replica replica_fingers replica_latch".
-CA_DESIGNS ?= drawn replica_latch
+# the schematic and the circuit as first sized, and the other designs tried
+# run with CA_DESIGNS="drawn sense_inverter replica replica_fingers replica_latch".
+CA_DESIGNS ?= drawn sense_inverter
 
 ca-scale: $(foreach design,$(CA_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/range.tcl))
 	tclsh char/ca_scale.tcl report $(CA_DESIGNS)
@@ -128,7 +128,7 @@ $(BUILD)/ca_scale/%/range.tcl: char/ca_scale.tcl char/ca_window.tcl benches/ca_s
 
 ca-budget: $(BUILD)/ca_budget/result.tcl
 
-$(BUILD)/ca_budget/result.tcl: char/ca_budget.tcl char/ca_window.tcl char/comb.tcl benches/ca_levels.sp \
+$(BUILD)/ca_budget/result.tcl: char/ca_budget.tcl char/ca_window.tcl char/ca_scale.tcl char/comb.tcl benches/ca_levels.sp \
   benches/ca_mc.sp $(NGSPICE_LAYER) tech/template.tcl $(CA_NETLIST) \
   $(CORNERS:%=$(BUILD)/ca_window/%/result.tcl) $(BUILD)/extracted/$(COMB).spice
 	tclsh char/ca_budget.tcl

@@ -5,9 +5,8 @@ UNSTAK_NAND8_CA_X1 leakage, node capacitance and step for the minimum frequency
 .include corner.inc
 
 * low is the inactive input, from 1 for A to 8 for H, or 0 for none.
-* SENSE is held high so that the first inverter does not pull CL back
-* through its gate to drain capacitance. rhold ties CL to vhold for the
-* leakage case and is open in the other cases.
+* rhold ties CL to vhold for the leakage case and is open in the other
+* cases.
 .param low=0 rhold=1e15 vhold=0.5 inject=1u width=10p
 .param start=1n edge=20p probe=30n stop=60n
 
@@ -28,10 +27,9 @@ Xf f level number=6
 Xg g level number=7
 Xh h level number=8
 
-* CELL, OPEN LOOP
+* CELL
 Xcell y clk a b c d e f g h vdd 0 UNSTAK_NAND8_CA_X1
 Cload y 0 5f
-Vsense xcell.xcore.sense 0 {vdd}
 
 * CL PROBES
 Vhold hold 0 {vhold}

@@ -7,8 +7,9 @@ UNSTAK_NAND8_CA_X1 evaluation window and evaluate pulse
 * low is the inactive input, from 1 for A to 8 for H, or 0 for none.
 * history 1 keeps that input high through the first evaluation and lets it
 * fall during the reset, so that charge left in its branch would show.
-* Plain CLK gating drives the accumulation core with ideal EV, RST and HOLD.
-* The cell proper makes its own evaluate pulse from CLK.
+* Plain CLK gating drives the accumulation core with ideal EV and RST, and
+* holds its latch in reset with CLKD low, so that CL and CR are read as they
+* accumulate. The cell proper makes its own evaluate pulse from CLK.
 .param low=0 history=0 hold=40n maxstep=20p
 .param first=0.5n reset=5.5n eval=10.5n edge=20p fall=8n
 
@@ -36,7 +37,7 @@ Xg g stimulus number=7
 Xh h stimulus number=8
 
 * PLAIN CLK GATING
-Xplain a b c d e f g h clk clk_bar clk y_plain vdd 0 ca8_core
+Xplain a b c d e f g h clk clk_bar 0 y_plain vdd 0 ca8_core
 Cplain y_plain 0 5f
 
 * CELL WITH ITS EVALUATE PULSE

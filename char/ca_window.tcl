@@ -15,6 +15,7 @@ namespace eval cawindow {
     variable evalStart 10.5e-9 ;# s, CLK rise of the measured evaluation in the deck
     variable low 0.1 ;# share of vdd below which Y reads 0
     variable high 0.9 ;# share of vdd above which Y reads 1
+    variable level 0.0 ;# V, V(CL) - V(CR) above which CL is above CR
     variable windowHold 40e-9 ;# s, CLK high time of the plain-gating runs
     variable windowStep 20e-12 ;# s, maximum time step of the plain-gating runs
     variable holdStep 50e-9 ;# s, maximum time step of the long CLK high runs
@@ -48,19 +49,18 @@ proc cawindow::cases {prefix hold step} {
     return $cases
 }
 
-# ngspice's own crossing of the 0 level is a second reading of the window's
-# lower edge. It fails where Y never falls, which is allowed.
+# ngspice's own last rise of CL above CR is a second reading of the window's
+# lower edge. It fails where CL never rises above CR, which is allowed.
 proc cawindow::commands {folder vdd} {
-    variable low
-    variable evalStart
     set half [format %.6g [expr {$vdd / 2.0}]]
-    set level [format %.6g [expr {$low * $vdd}]]
     list {set wr_vecnames} {set wr_singlescale} \
-        "wrdata $folder/{label}.plain v(y_plain)" \
+        "let difference = v(xplain.cl) - v(xplain.cr)" \
+        "wrdata $folder/{label}.plain difference" \
         "wrdata $folder/{label}.cell v(y_cell)" \
         "meas tran pulse_width trig v(xcell.ev) val=$half rise=2 targ v(xcell.ev) val=$half fall=2" \
-        "meas tran reads_low when v(y_plain)=$level fall=1 from=[format %.6g $evalStart]" \
-        "meas tran chain_reset trig v(clk) val=$half fall=1 targ v(xcell.xpulse.clkd) val=$half fall=1"
+        "meas tran enable_time trig v(clk) val=$half rise=2 targ v(xcell.clkd) val=$half rise=2" \
+        "meas tran cl_above when v(xplain.cl)=v(xplain.cr) rise=last" \
+        "meas tran chain_reset trig v(clk) val=$half fall=1 targ v(xcell.clkd) val=$half fall=1"
 }
 
 # WAVEFORMS
@@ -114,6 +114,48 @@ proc cawindow::first_below {points level start} {
     return {}
 }
 
+# First time at or after start where the waveform rises from at or below
+# level to above it, by linear interpolation, or an empty string. V(CL) -
+# V(CR) sits a few nV from zero, of either sign, before CLK rises, so only
+# points from start on count, and a waveform above level there has not
+# risen.
+proc cawindow::first_rise {points level start} {
+    set lastValue {}
+    foreach {time value} $points {
+        if {$time < $start} {
+            continue
+        }
+        if {$lastValue ne "" && $lastValue <= $level && $value > $level} {
+            return [expr {$lastTime + ($level - $lastValue) / ($value - $lastValue) * ($time - $lastTime)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return {}
+}
+
+# Least time at or after start from which the waveform stays above level to
+# its end: its last rise, counted as in first_rise, or start if it is above
+# level throughout. An empty string if it ends at or below level.
+proc cawindow::last_rise {points level start} {
+    if {[lindex $points end] <= $level} {
+        return {}
+    }
+    set rise $start
+    set lastValue {}
+    foreach {time value} $points {
+        if {$time < $start} {
+            continue
+        }
+        if {$lastValue ne "" && $lastValue <= $level && $value > $level} {
+            set rise [expr {$lastTime + ($level - $lastValue) / ($value - $lastValue) * ($time - $lastTime)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return $rise
+}
+
 proc cawindow::extreme {points from to which} {
     set found {}
     foreach {time value} $points {
@@ -130,25 +172,46 @@ proc cawindow::extreme {points from to which} {
     return $found
 }
 
+# First sample after from that the next sample does not fall below, or the
+# last sample.
+proc cawindow::end_of_fall {points from} {
+    set lastTime {}
+    set lastValue {}
+    foreach {time value} $points {
+        if {$time <= $from} {
+            continue
+        }
+        if {$lastTime ne "" && $value >= $lastValue} {
+            return $lastTime
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    if {$lastTime eq ""} {
+        error "no waveform point after $from"
+    }
+    return $lastTime
+}
+
 proc cawindow::end_time {points} {
     lindex $points end-1
 }
 
 # WINDOW
 
-# The least CLK high time at which all inputs high read 0, and the greatest
-# at which every vector with one input low still reads 1. waves is a dict
-# from vector to waveform; times count from start. A vector that never
-# drops below the 1 level leaves the window open at the end of its run.
-proc cawindow::window {waves vdd start} {
-    variable low
-    variable high
+# The least CLK high time from which all inputs high keep CL above CR, and
+# the greatest at which every vector with one input low still has CL below
+# CR. waves is a dict from vector to the waveform of V(CL) - V(CR); times
+# count from start. A vector that never brings CL above CR leaves the window
+# open at the end of its run.
+proc cawindow::window {waves start} {
+    variable level
     if {![dict exists $waves all]} {
         error "no waveform with all inputs high"
     }
-    set fall [first_below [dict get $waves all] [expr {$low * $vdd}] $start]
-    if {$fall eq ""} {
-        error "all inputs high never read 0"
+    set above [last_rise [dict get $waves all] $level $start]
+    if {$above eq ""} {
+        error "all inputs high never keep CL above CR"
     }
     set greatest {}
     set limit {}
@@ -157,15 +220,15 @@ proc cawindow::window {waves vdd start} {
         if {$vector eq "all"} {
             continue
         }
-        set drop [first_below $points [expr {$high * $vdd}] $start]
-        if {$drop eq ""} {
-            set drop [end_time $points]
+        set rise [first_rise $points $level $start]
+        if {$rise eq ""} {
+            set rise [end_time $points]
             set isOpen 1
         } else {
             set isOpen 0
         }
-        if {$greatest eq "" || $drop - $start < $greatest} {
-            set greatest [expr {$drop - $start}]
+        if {$greatest eq "" || $rise - $start < $greatest} {
+            set greatest [expr {$rise - $start}]
             set limit $vector
             set open $isOpen
         }
@@ -173,7 +236,7 @@ proc cawindow::window {waves vdd start} {
     if {$greatest eq ""} {
         error "no waveform with one input low"
     }
-    dict create least [expr {$fall - $start}] greatest $greatest limit $limit open $open
+    dict create least [expr {$above - $start}] greatest $greatest limit $limit open $open
 }
 
 proc cawindow::overlap {windows} {
@@ -196,12 +259,24 @@ proc cawindow::margins {window pulse} {
 
 # LONG CLK HIGH
 
-# Worst output level after the pulse over the whole CLK high time: the
-# highest Y with all inputs high, counted from the end of the pulse, and the
-# lowest Y of the vectors with one input low, counted from CLK rising.
-proc cawindow::hold_levels {waves start pulse hold} {
+# Worst output level over the whole CLK high time. Y only reads 0 once the
+# latch, enabled as the pulse ends, has decided, so with all inputs high it
+# is judged from the time it first reads 0, which is returned from CLK
+# rising, or an empty string with no level if it never does. The rest of
+# that fall is not a rise, so the highest level is taken from where Y stops
+# falling. The vectors with one input low are judged from CLK rising.
+proc cawindow::hold_levels {waves start hold vdd} {
+    variable low
     set stop [expr {$start + $hold}]
-    set highest [extreme [dict get $waves all] [expr {$start + $pulse}] $stop max]
+    set points [dict get $waves all]
+    set decided [first_below $points [expr {$low * $vdd}] $start]
+    if {$decided eq "" || $decided > $stop} {
+        set decided {}
+        set highest {}
+    } else {
+        set highest [extreme $points [end_of_fall $points $decided] $stop max]
+        set decided [expr {$decided - $start}]
+    }
     set lowest {}
     set limit {}
     dict for {vector points} $waves {
@@ -214,7 +289,7 @@ proc cawindow::hold_levels {waves start pulse hold} {
             set limit $vector
         }
     }
-    list $highest $lowest $limit
+    list $decided $highest $lowest $limit
 }
 
 # F_MIN
@@ -257,8 +332,8 @@ proc cawindow::run_corner {corner hold} {
     set header [corners::header $corner [list $netlist]]
     set script [ngspice::case_script window $deck $cases [commands $folder $vdd]]
     set log [ngspice::run $folder $script [list corner.inc $header]]
-    set results [ngspice::parse_log window $log reads_low]
-    ngspice::require $results [dict keys $cases] {pulse_width chain_reset}
+    set results [ngspice::parse_log window $log cl_above]
+    ngspice::require $results [dict keys $cases] {pulse_width enable_time chain_reset}
     list $log $results
 }
 
@@ -270,11 +345,12 @@ proc cawindow::waves {folder prefix suffix} {
     return $waves
 }
 
-# Pulse width of the cell at this corner, and its spread over the vectors.
-proc cawindow::pulse_widths {results prefix} {
+# Pulse width of the cell at this corner, or another time, and its spread
+# over the vectors.
+proc cawindow::pulse_widths {results prefix {name pulse_width}} {
     set widths {}
     foreach {vector parameters} [vectors] {
-        lappend widths [dict get $results ${prefix}_$vector pulse_width]
+        lappend widths [dict get $results ${prefix}_$vector $name]
     }
     set widths [lsort -real $widths]
     list [lindex $widths 0] [lindex $widths end]
@@ -284,10 +360,10 @@ proc cawindow::pulse_widths {results prefix} {
 proc cawindow::second_reading {window results} {
     variable evalStart
     variable agreement
-    if {![dict exists $results window_all reads_low]} {
-        error "ngspice found no 0 crossing with all inputs high"
+    if {![dict exists $results window_all cl_above]} {
+        error "ngspice found no rise of CL above CR with all inputs high"
     }
-    set edge [expr {[dict get $results window_all reads_low] - $evalStart}]
+    set edge [expr {[dict get $results window_all cl_above] - $evalStart}]
     set difference [expr {abs($edge - [dict get $window least])}]
     if {$difference > $agreement} {
         error "lower edge [ns [dict get $window least]] ns disagrees with ngspice's [ns $edge] ns"
@@ -329,21 +405,24 @@ proc cawindow::level_at {points time} {
 proc cawindow::analyse {corner folder results hold} {
     variable evalStart
     set vdd [dict get [corners::get $corner] vdd]
-    set window [window [waves $folder window plain] $vdd $evalStart]
+    set window [window [waves $folder window plain] $evalStart]
     second_reading $window $results
     step_agreement [waves $folder window cell] [waves $folder hold cell] $vdd
     lassign [pulse_widths $results window] shortest longest
+    lassign [pulse_widths $results window enable_time] enableShortest enableLongest
     set reset [dict get $results window_all chain_reset]
-    lassign [hold_levels [waves $folder hold cell] $evalStart $longest $hold] highest lowest limit
+    lassign [hold_levels [waves $folder hold cell] $evalStart $hold $vdd] decided highest lowest limit
     dict create corner $corner vdd $vdd window $window \
-        pulse_shortest $shortest pulse_longest $longest chain_reset $reset \
-        hold $hold hold_highest $highest hold_lowest $lowest hold_limit $limit
+        pulse_shortest $shortest pulse_longest $longest enable_shortest $enableShortest \
+        enable_longest $enableLongest chain_reset $reset \
+        hold $hold hold_decided $decided hold_highest $highest hold_lowest $lowest hold_limit $limit
 }
 
 # VERDICT
 
 # Both edges of the window against the shortest and the longest pulse of the
-# corner, and the output over the long CLK high time.
+# corner, and the output over the long CLK high time. A lower edge at zero
+# puts the pulse infinitely far from it.
 proc cawindow::judge {result} {
     variable requiredMargin
     variable low
@@ -351,7 +430,8 @@ proc cawindow::judge {result} {
     set window [dict get $result window]
     set vdd [dict get $result vdd]
     set faults {}
-    set lower [expr {[dict get $result pulse_shortest] / [dict get $window least]}]
+    set least [dict get $window least]
+    set lower [expr {$least > 0 ? [dict get $result pulse_shortest] / $least : "Inf"}]
     set upper [expr {[dict get $window greatest] / [dict get $result pulse_longest]}]
     if {$lower < $requiredMargin} {
         lappend faults "pulse only [format %.2f $lower] times the least CLK high time"
@@ -359,7 +439,9 @@ proc cawindow::judge {result} {
     if {$upper < $requiredMargin} {
         lappend faults "greatest CLK high time only [format %.2f $upper] times the pulse"
     }
-    if {[dict get $result hold_highest] > $low * $vdd} {
+    if {[dict get $result hold_decided] eq ""} {
+        lappend faults "Y never reads 0 with all inputs high"
+    } elseif {[dict get $result hold_highest] > $low * $vdd} {
         lappend faults "Y rises to [format %.3f [dict get $result hold_highest]] V with all inputs high"
     }
     if {[dict get $result hold_lowest] < $high * $vdd} {
@@ -372,6 +454,15 @@ proc cawindow::judge {result} {
 
 proc cawindow::ns {seconds} {
     format %.3f [expr {$seconds * 1e9}]
+}
+
+# A margin over a thousand, as the lower edge near zero gives, is shown as
+# such rather than as a long number.
+proc cawindow::margin_text {margin} {
+    if {$margin > 1000} {
+        return "> 1000"
+    }
+    return $margin
 }
 
 proc cawindow::report_text {results version} {
@@ -389,27 +480,37 @@ proc cawindow::report_text {results version} {
     lappend out ""
     lappend out "The schematic netlist is simulated at each sign-off corner with ideal capacitors. Every vector\
         that decides the cell is applied: all inputs high, and each input low, once low through the\
-        evaluation before and once high in it and falling during the reset. Y reads 0 below\
-        [expr {round($low * 100)}]% of vdd and 1 above [expr {round($high * 100)}]%."
+        evaluation before and once high in it and falling during the reset."
     lappend out ""
-    lappend out "The window comes from the accumulation core under plain CLK gating (EV and HOLD on CLK, RST on\
-        its complement), with a CLK high time of [ns $windowHold] ns and a maximum step of\
-        [format %.0f [expr {$windowStep * 1e12}]] ps. Its lower edge is the least CLK high time at which all\
-        inputs high read 0, and its upper edge the greatest at which every vector with one input low still\
-        reads 1. The pulse is the cell's own EV at 50% of vdd, in the same runs, and the chain reset is the\
-        time from CLK falling to the delayed CLK falling at the end of the first evaluation. The cell is then held with\
-        CLK high for half a period at f_min (maximum step [ns $holdStep] ns), and Y must keep reading\
-        correctly from the end of the pulse to CLK falling."
+    lappend out "The window comes from the accumulation core under plain CLK gating (EV on CLK, RST on its\
+        complement, and CLKD held low so that the latch stays in reset), with a CLK high time of\
+        [ns $windowHold] ns and a maximum step of [format %.0f [expr {$windowStep * 1e12}]] ps. It is read\
+        from V(CL) - V(CR). Its lower edge is the least CLK high time from which all inputs high keep CL\
+        above CR, and its upper edge the greatest at which every vector with one input low still has CL\
+        below CR. A vector that never brings CL above CR leaves the window open at the end of its run. The\
+        pulse is the cell's own EV at 50% of vdd, in the same runs. The enable is the time from CLK rising\
+        to CLKD rising, when the latch is enabled while EV is still high, and the chain reset is the time\
+        from CLK falling to CLKD falling at the end of the first evaluation."
     lappend out ""
-    lappend out "| Corner | Window (ns) | Upper edge set by | Pulse (ns) | Pulse / lower edge | Upper edge / pulse | Chain reset (ns) | CLK high held (us) | Worst Y, all high (V) | Worst Y, one low (V) |"
-    lappend out "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+    lappend out "The cell is then held with CLK high for half a period at f_min (maximum step [ns $holdStep] ns).\
+        Y reads 0 below [expr {round($low * 100)}]% of vdd and 1 above [expr {round($high * 100)}]%. With\
+        one input low, Y must read 1 from CLK rising to CLK falling. With all inputs high, Y only falls once\
+        the latch has decided after the pulse, so it must read 0 from the end of that fall to CLK falling.\
+        The time at which it first reads 0 is given from CLK rising."
+    lappend out ""
+    lappend out "| Corner | Window (ns) | Upper edge set by | Pulse (ns) | Enable (ns) | Pulse / lower edge | Upper edge / pulse | Chain reset (ns) | CLK high held (us) | Y reads 0 after (ns) | Worst Y, all high (V) | Worst Y, one low (V) |"
+    lappend out "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
     set windows {}
     set verdict PASS
     set faultLines {}
+    set nearZero 0
     foreach result $results {
         set window [dict get $result window]
         lappend windows $window
         lassign [judge $result] lower upper faults
+        if {$lower > 1000} {
+            set nearZero 1
+        }
         set edge [ns [dict get $window greatest]]
         if {[dict get $window open]} {
             set edge "> $edge"
@@ -418,10 +519,21 @@ proc cawindow::report_text {results version} {
         if {[dict get $result pulse_longest] - [dict get $result pulse_shortest] >= 0.5e-12} {
             append pulse " to [ns [dict get $result pulse_longest]]"
         }
+        set enable [ns [dict get $result enable_shortest]]
+        if {[dict get $result enable_longest] - [dict get $result enable_shortest] >= 0.5e-12} {
+            append enable " to [ns [dict get $result enable_longest]]"
+        }
+        if {[dict get $result hold_decided] eq ""} {
+            set decided never
+            set highest -
+        } else {
+            set decided [ns [dict get $result hold_decided]]
+            set highest [format %.4f [dict get $result hold_highest]]
+        }
         lappend out "| [dict get $result corner] | [ns [dict get $window least]] to $edge |\
-            [dict get $window limit] | $pulse | $lower | $upper | [ns [dict get $result chain_reset]] |\
-            [format %.3f [expr {[dict get $result hold] * 1e6}]] |\
-            [format %.4f [dict get $result hold_highest]] | [format %.4f [dict get $result hold_lowest]] |"
+            [dict get $window limit] | $pulse | $enable | [margin_text $lower] | [margin_text $upper] |\
+            [ns [dict get $result chain_reset]] | [format %.3f [expr {[dict get $result hold] * 1e6}]] |\
+            $decided | $highest | [format %.4f [dict get $result hold_lowest]] |"
         foreach fault $faults {
             set verdict FAIL
             lappend faultLines "- [dict get $result corner]: $fault"
@@ -429,6 +541,12 @@ proc cawindow::report_text {results version} {
     }
     lassign [overlap $windows] least greatest
     lappend out ""
+    if {$nearZero} {
+        lappend out "Under plain gating the replica branches put their charge on CR on the same time course as the\
+            branches on CL, so with all inputs high CL passes CR within picoseconds of CLK rising, and the\
+            pulse is more than a thousand times the lower edge."
+        lappend out ""
+    }
     if {$greatest > $least} {
         lappend out "The windows overlap from [ns $least] ns to [ns $greatest] ns."
     } else {
@@ -466,14 +584,16 @@ proc cawindow::scaled {factor} {
     set count 0
     set lines {}
     foreach line [split $text \n] {
-        if {[regexp {^(Ccomb\s+\S+\s+\S+\s+)([0-9.]+)f(\s.*)?$} $line -> head value tail]} {
+        if {[regexp -nocase {^(C\S*\s+\S+\s+\S+\s+)([0-9.]+)f(\s.*)?$} $line -> head value tail]} {
             set line "$head[format %.6g [expr {$value * $factor}]]f$tail"
             incr count
+        } elseif {[regexp -nocase {^C} $line]} {
+            error "cannot scale capacitor line: $line"
         }
         lappend lines $line
     }
     if {$count == 0} {
-        error "no comb capacitor found in $netlist"
+        error "no capacitor found in $netlist"
     }
     set folder [file join $run scaled_$factor]
     file mkdir $folder
@@ -484,8 +604,7 @@ proc cawindow::scaled {factor} {
     set run $folder
     foreach corner [corners::names] {
         lassign [run_corner $corner $windowHold] log results
-        set vdd [dict get [corners::get $corner] vdd]
-        if {[catch {window [waves [file join $folder $corner] window plain] $vdd $::cawindow::evalStart} window]} {
+        if {[catch {window [waves [file join $folder $corner] window plain] $::cawindow::evalStart} window]} {
             puts "ca_window: comb x$factor, $corner: $window"
         } else {
             puts "ca_window: comb x$factor, $corner: window [ns [dict get $window least]] to\
@@ -501,6 +620,12 @@ proc cawindow::read_result {path} {
     set result [string trim [ngspice::read_file $path "window result"]]
     if {[catch {dict size $result}] || ![dict exists $result window]} {
         error "window result $path is not a result dict"
+    }
+    foreach key {vdd pulse_shortest pulse_longest enable_shortest enable_longest hold_decided hold_highest hold_lowest
+        hold_limit} {
+        if {![dict exists $result $key]} {
+            error "window result $path has no $key"
+        }
     }
     return $result
 }

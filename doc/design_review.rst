@@ -179,12 +179,12 @@ The third review measured the drawn cells against references outside the project
      - Magic's sidewall fit reads a minimum-pitch comb 1.8 to 1.9 times the field solution, and with the kit's line-width spread the physical comb holds about 0.38 to 0.57 of the extracted value. The drawn accumulation cell decides correctly only for a comb within about 12% of its drawn value.
      - high
      - Every accumulation cell must decide correctly at tt and ss with all its combs scaled together by any k from 0.38 to 1.0, so the decision is made ratiometric in metal.
-     - The comb-scale bench (``make ca-scale``). The schematic covers k from 0.859 to 1.056 at both corners, which own test ca-scale-5.1 holds as a listed miss. A matched replica sense point with a clocked latch covers 0.05 or less to 1.976, but it is not sized for mismatch yet (UNSTAK_NAND8_CA_X1 circuit design, Comb scale), and the run on the extracted cell comes with the layout.
+     - The comb-scale bench (``make ca-scale``, own test ca-scale-5.1). The schematic, now a matched replica sense point with a clocked latch, decides correctly from k = 0.05 or less to 4.0 or more at both corners, and the cell as first sized, kept as a probe, from 0.859 to 1.056 (UNSTAK_NAND8_CA_X1 circuit design, Comb scale, with the run named there). The mismatch budget gives the margins at k = 1 and 0.47. The run on the extracted cell comes with the layout.
    * - T2
      - The kit's mismatch sections move the transistors only, so a Monte Carlo misses the comb's global spread, which decides the accumulation cell's function.
      - medium
      - Run each accumulation cell at k = 1 and at the low end of the T1 range, with a stated per-comb perturbation besides.
-     - The Monte Carlo report's rows at both values of k (not written yet). The comb-scale bench gives the k range that the Monte Carlo's low end must lie in.
+     - The mismatch budget's Monte Carlo of the schematic at typ_1p20V_25C runs at k = 1 and 0.47 (``make ca-budget``, report "Mismatch budget and pre-layout sizing of UNSTAK_NAND8_CA_X1"). The Monte Carlo driver on the extracted cells, with a per-comb perturbation, is not written yet and waits for the Monte Carlo issue.
    * - T3
      - On kit cells from their own netlists, the characteriser read leakage at 0.68 of the kit's Liberty (input current left out), pin capacitance at 1.20 to 1.32 (the whole Miller swing integrated), and internal energy on the rising edge only. The instance line was written by position, so a netlist with another port order would have been miswired without an error.
      - medium

@@ -38,48 +38,51 @@ proc caBudgetTest::line_of {text name} {
     return {}
 }
 
-# Levels rising linearly with C in fF
-proc caBudgetTest::rising {value} {
-    set femto [expr {$value * 1e15}]
-    dict create v8 [expr {0.2 + 0.25 * $femto}] v7 [expr {0.18 + 0.2 * $femto}]
-}
-
-proc caBudgetTest::falling {value} {
-    set femto [expr {$value * 1e15}]
-    dict create v8 [expr {0.8 - 0.25 * $femto}] v7 [expr {0.78 - 0.2 * $femto}]
-}
-
-# Rises everywhere but jumps above its upper end between 2 and 3 fF.
-proc caBudgetTest::bumped {value} {
-    set femto [expr {$value * 1e15}]
-    set level [expr {$femto >= 2.0 && $femto <= 3.0 ? 1.42 : 0.42 + 0.1 * ($femto - 1.0)}]
-    dict create v8 $level v7 $level
-}
-
-# Decisions of the whole cell that change at a fixed C: all high reads 0
-# from 1.3 fF up, A low reads 1 up to 1.6 fF.
-proc caBudgetTest::reads_low {value} {
-    expr {$value >= 1.3e-15}
-}
-
-proc caBudgetTest::holds_high {value} {
-    expr {$value <= 1.6e-15}
+proc caBudgetTest::core {} {
+    read_case ca_budget_core.spice
 }
 
 proc caBudgetTest::summary {} {
-    dict create ratio_v8 1.1 ratio_v7 0.9 ratio_vsw 1.05 margin_sigma 2.5 predicted_miss 1.2e-4 \
-        mc_misses 0 mc_samples 100 sweep [list \
-        {point 1 scale 0.5 area_um2 72.2 c_f 8.7e-16 margin_sigma 2.1 cell_pass 1 failing {}} \
-        {point 2 scale 3 area_um2 249 c_f 1.18e-14 margin_sigma -1.9 cell_pass 0 failing {all_high a_low}}]
+    dict create ratio_d8_1p00 1.1 ratio_d7_1p00 0.9 ratio_offset_1p00 1.05 margin_1p00 2.5 predicted_miss_1p00 1.2e-4 \
+        mc_misses_1p00 0 ratio_d8_0p47 1.0 ratio_d7_0p47 0.95 ratio_offset_0p47 1.1 margin_0p47 1.8 \
+        predicted_miss_0p47 3e-3 mc_misses_0p47 1 mc_samples 60 sweep [list \
+        {point 1 scale 0.5 area_um2 120.2 cell_pass 1 margin_1p00 2.1 margin_0p47 1.5} \
+        {point 2 scale 3 area_um2 135 cell_pass 0 margin_1p00 -1.9 margin_0p47 -2.0}]
 }
 
 proc caBudgetTest::sample {ys} {
-    set sample [dict create v8 0.5 v7 0.45 vsw 0.42]
+    set sample [dict create d8 0.03 d7 -0.02 offset 0.001]
     set cycle 0
     foreach y $ys {
         dict set sample y[incr cycle] $y
     }
     return $sample
+}
+
+# Sensitivities and sigmas of a hand-computed case. Branch terms for d8:
+# sqrt(8) 0.04 x 10 and sqrt(8) 0.06 x 15 on CL, sqrt(7) the same on CR,
+# 0.02 x 10 and 0.03 x 15 for the high half, none for the low half, so
+# sigma_d8 = 3.8461 mV; for d7 the CL terms count sqrt(7), 3.7179 mV. The
+# latch terms 4, 4, 1.2, 1.2, 2.6, 2.6 and 1 mV give 7.0285 mV.
+proc caBudgetTest::design {} {
+    set branches {cl_switch {d8 -0.04 d7 -0.04} cl_follower {d8 -0.06 d7 -0.06} cr_switch {d8 0.04 d7 0.04}
+        cr_follower {d8 0.06 d7 0.06} high_switch {d8 0.02 d7 0.02} high_follower {d8 0.03 d7 0.03}
+        low_switch {d8 0 d7 0} low_follower {d8 0 d7 0}}
+    set latch {in_cl_vt {offset 1.0} in_cr_vt {offset -1.0} cross_pl_vt {offset 0.15} cross_pr_vt {offset -0.15}
+        cross_nl_vt {offset 0.13} cross_nr_vt {offset -0.13} in_cl_beta {offset 0.1} in_cr_beta {offset 0}
+        cross_pl_beta {offset 0} cross_pr_beta {offset 0} cross_nl_beta {offset 0} cross_nr_beta {offset 0}}
+    dict create branches $branches latch $latch effective {e8 0.018 e7 -0.012}
+}
+
+proc caBudgetTest::sigmas {} {
+    set sigmas {cl_switch {vt 0.010} cl_follower {vt 0.015} cr_switch {vt 0.010} cr_follower {vt 0.015}
+        high_switch {vt 0.010} high_follower {vt 0.015} low_switch {vt 0.01414} low_follower {vt 0.0212}}
+    foreach {key vt beta} {in_cl 0.004 0.01 in_cr 0.004 0.01 cross_pl 0.008 0.01 cross_pr 0.008 0.01
+        cross_nl 0.020 0.01 cross_nr 0.020 0.01} {
+        dict set sigmas ${key}_vt [dict create vt $vt beta $beta]
+        dict set sigmas ${key}_beta [dict create vt $vt beta $beta]
+    }
+    return $sigmas
 }
 
 # MISMATCH PARAMETERS
@@ -174,10 +177,6 @@ test ca_budget-3.1 {resizing rewrites w, l, ng and m of one device} -body {
     caBudgetTest::line_of $text Xfollower
 } -result {Xfollower DRAIN IN PLATE VSS sg13_lv_nmos w=4e-06 l=1.3e-07 ng=4 m=1}
 
-test ca_budget-3.2 {the comb value becomes the parameter ccomb, per branch} -body {
-    caBudgetTest::line_of [cabudget::comb_parameter [caBudgetTest::sizes] Ccomb] Ccomb
-} -result {Ccomb PLATE CL {ccomb} m=1}
-
 test ca_budget-3.3 {resizing a missing device fails} -body {
     netlist::resize [caBudgetTest::sizes] Xkeeper {w 1e-6 l 1e-7 ng 1 m 1}
 } -returnCodes error -result {device Xkeeper not found in the netlist}
@@ -202,105 +201,117 @@ test ca_budget-3.7 {a scale below the minimum width fails} -body {
     cabudget::scaled_size {model sg13_lv_pmos w 3e-7 l 1.3e-7 ng 1 m 1} 0.25
 } -returnCodes error -result {scale 0.25 makes 0.075 um, below the minimum width}
 
-test ca_budget-3.8 {the sense copy carries the parsed sizes and the steps} -body {
-    set sizes {}
-    foreach name {Xsense_n Xsense_p Xrestore_n Xrestore_p} {
-        dict set sizes $name {model sg13_lv_nmos w 1e-6 l 1.3e-7 ng 1 m 1}
-    }
-    lrange [split [cabudget::sense_copy $sizes] \n] 1 3
-} -result {{Vstep_n cl gate_n {nstep}} {Vstep_p gate_p cl {pstep}} {Xsense_n sense gate_n vss vss sg13_lv_nmos w=1e-06 l=1.3e-07 ng=1 m={1*nscale}}}
+test ca_budget-3.8 {one branch on each side gets its own stepped copy} -body {
+    set text [cabudget::stepped_branches [caBudgetTest::core]]
+    list [caBudgetTest::line_of $text xbranch_a] [caBudgetTest::line_of $text xbranch_b] \
+        [caBudgetTest::line_of $text xreplica_1] [lsearch -all -inline -glob [split $text \n] {.subckt ca8_branch*}]
+} -result {{xbranch_a A EV RST CL VSS ca8_branch} {xbranch_b B EV RST CL VSS ca8_branch_stepped switch_step={cl_switch_step} follower_step={cl_follower_step}} {xreplica_1 VDD EV RST CR VSS ca8_branch_stepped switch_step={cr_switch_step} follower_step={cr_follower_step}} {{.subckt ca8_branch IN EV RST CL VSS} {.subckt ca8_branch_stepped IN EV RST CL VSS switch_step=0 follower_step=0}}}
 
-test ca_budget-3.9 {the sweep scales the sense inverter and the evaluate switches together} -body {
-    set sizes [cabudget::read_sizes [caBudgetTest::sizes] {Xswitch Xfollower Xsense_n Xsense_p} Ccomb]
+test ca_budget-3.9 {the stepped branch moves both gates and keeps the comb} -body {
+    set lines [split [cabudget::stepped_branches [caBudgetTest::core]] \n]
+    set start [lsearch -glob $lines {.subckt ca8_branch_stepped*}]
+    lrange $lines [expr {$start + 1}] end
+} -result {{Xswitch IN EV_switch_step DRAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1} {Vswitch_step EV EV_switch_step {switch_step}} {Xfollower DRAIN IN_follower_step PLATE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1} {Vfollower_step IN IN_follower_step {follower_step}} {Ccomb PLATE CL 0.9f m=1} .ends}
+
+test ca_budget-3.10 {a branch without its follower fails} -body {
+    cabudget::stepped_branches [caBudgetTest::read_case ca_budget_core_nofollower.spice]
+} -returnCodes error -result {subcircuit ca8_branch lacks Xswitch or Xfollower}
+
+test ca_budget-3.11 {a beta step multiplies m, which keeps its value} -body {
+    caBudgetTest::line_of [cabudget::add_beta_step [caBudgetTest::core] Xcross_nr cross_nr_beta] Xcross_nr
+} -result {Xcross_nr OUTR OUTL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m={2*(1+cross_nr_beta)}}
+
+test ca_budget-3.12 {every step of the copy is a source or an m that a deck parameter sets} -body {
+    set text [cabudget::step_copy [caBudgetTest::core]]
+    set missing {}
+    foreach name [cabudget::step_parameters] {
+        if {[regexp -all "\\{$name\\}|\\(1\\+$name\\)" $text] != 1} {
+            lappend missing $name
+        }
+    }
+    list [llength [cabudget::step_parameters]] $missing
+} -result {20 {}}
+
+test ca_budget-3.13 {the sweep scales the latch pairs and nothing else} -body {
+    set names {Xswitch Xfollower Xin_cl Xin_cr Xcross_pl Xcross_pr Xcross_nl Xcross_nr}
+    set sizes {}
+    foreach name $names {
+        dict set sizes $name [cabudget::mos_size [netlist::element_line [caBudgetTest::core] $name]]
+    }
     set scaled [cabudget::point_sizes $sizes 2]
     set out {}
-    foreach name {Xswitch Xfollower Xsense_n Xsense_p} {
+    foreach name $names {
         lappend out $name [format %.3g [expr {[dict get $scaled $name w] / [dict get $sizes $name w]}]]
     }
     return $out
-} -result {Xswitch 2 Xfollower 1 Xsense_n 2 Xsense_p 2}
+} -result {Xswitch 1 Xfollower 1 Xin_cl 2 Xin_cr 2 Xcross_pl 2 Xcross_pr 2 Xcross_nl 2 Xcross_nr 2}
 
-test ca_budget-3.10 {the comb bracket grows with the scale} -body {
-    lmap value [cabudget::comb_bracket {Ccomb 1.5e-15} 2] {format %.3g [expr {$value * 1e15}]}
-} -result {0.75 12}
+test ca_budget-3.14 {combs are summed through the subcircuits with their m} -body {
+    format %.3g [cabudget::comb_total [caBudgetTest::core] core]
+} -result 3.6e-15
 
 # SIGMA ARITHMETIC
 
-# Per branch (0.5 / 0.8) / 8 = 0.078125 V/V times 8 mV of switch threshold
-# is 0.625 mV, so sigma CL8 = sqrt(8) 0.625 = 1.7678 mV and sigma CL7 =
-# sqrt(7) 0.625 = 1.6536 mV. Vsw: 0.7 x 6, 0.3 x 10, 0.05 x 1% and 0.05 x 2%
-# mV give sqrt(4.2^2 + 3^2 + 0.5^2 + 1^2) = 5.2811 mV. m8 = 30 /
-# sqrt(1.7678^2 + 5.2811^2) = 5.3869 and m7 = 20 / sqrt(1.6536^2 +
-# 5.2811^2) = 3.6141.
+# m8 = 18 / sqrt(3.8461^2 + 7.0285^2) = 2.2466 and m7 = 12 /
+# sqrt(3.7179^2 + 7.0285^2) = 1.5092.
 test ca_budget-4.1 {budget against a hand-computed case} -body {
-    set levels {v8 0.5 v7 0.45 plate 0.8 vsw 0.40}
-    set thresholds {veff8 0.47 veff7 0.47}
-    set sensitivities {n_vt 0.7 p_vt -0.3 n_beta -0.05 p_beta 0.05}
-    set sigmas {switch {vt 8e-3 share 0.2} follower {vt 15e-3 share 0.8} sense_n {vt 6e-3 beta 0.01} sense_p {vt 10e-3 beta 0.02}}
-    set budget [cabudget::budget $levels $thresholds $sensitivities $sigmas 8]
+    set budget [cabudget::budget [caBudgetTest::design] [caBudgetTest::sigmas] 8]
     set out {}
-    foreach name {gain branch sigma_cl8 sigma_cl7 sigma_vsw} {
-        lappend out [format %.4f [expr {[dict get $budget $name] * ($name eq "gain" ? 1 : 1e3)}]]
+    foreach name {sigma8 sigma7 sigma_offset} {
+        lappend out [format %.4f [expr {[dict get $budget $name] * 1e3}]]
     }
     lappend out [format %.4f [dict get $budget m8]] [format %.4f [dict get $budget m7]] [dict get $budget limit]
-} -result {0.0781 0.9458 2.6751 2.5023 5.2811 5.0676 3.4223 one_low}
-
-test ca_budget-4.1a {series pair shares the plate's sensitivity by L over W, narrower device first} -body {
-    lassign [cabudget::series_shares {w 0.5e-6 l 0.13e-6 m 1} {w 2e-6 l 0.13e-6 m 1}] first second
-    list [format %.2f $first] [format %.2f $second]
-} -result {0.80 0.20}
-
-test ca_budget-4.1b {series pair shares in the other order} -body {
-    lassign [cabudget::series_shares {w 2e-6 l 0.13e-6 m 1} {w 0.5e-6 l 0.13e-6 m 1}] first second
-    list [format %.2f $first] [format %.2f $second]
-} -result {0.20 0.80}
+} -result {3.8461 3.7179 7.0285 2.2466 1.5092 one_low}
 
 test ca_budget-4.2 {root sum of squares} -body {
     cabudget::rss {3 4 12}
 } -result 13.0
 
-# Each margin is taken from its own threshold: 10 mV over 5 mV against
-# 50 mV over 5 mV, then 60 mV against 15 mV.
 test ca_budget-4.3 {margin set by all high when m8 is below m7} -body {
-    set margins [cabudget::margins 0.46 0.38 0.45 0.43 0.003 0.003 0.004]
+    set margins [cabudget::margins 0.010 -0.050 0.003 0.003 0.004]
     list [format %.2f [dict get $margins m8]] [format %.2f [dict get $margins m7]] \
         [format %.2f [dict get $margins margin]] [dict get $margins limit]
 } -result {2.00 10.00 2.00 all_high}
 
 test ca_budget-4.4 {margin set by one low when m7 is below m8} -body {
-    set margins [cabudget::margins 0.50 0.43 0.44 0.445 0.003 0.003 0.004]
+    set margins [cabudget::margins 0.060 -0.015 0.003 0.003 0.004]
     list [format %.2f [dict get $margins m8]] [format %.2f [dict get $margins m7]] \
         [format %.2f [dict get $margins margin]] [dict get $margins limit]
 } -result {12.00 3.00 3.00 one_low}
 
-test ca_budget-4.5 {sensitivities from the stepped copies} -body {
-    set levels {vsw_copy 0.42 vsw_step_n 0.427 vsw_step_p 0.417 vsw_beta_n 0.4195 vsw_beta_p 0.4205}
+test ca_budget-4.5 {sensitivities are the change from nominal per step} -body {
+    set results {nominal {d8 0.030 d7 -0.020} cl_follower {d8 0.0294 d7 -0.0206} cr_follower {d8 0.0306 d7 -0.0194}}
     set out {}
-    dict for {name value} [cabudget::sensitivities $levels 0.01 0.01] {
-        lappend out $name [format %.3f $value]
+    dict for {key values} [cabudget::sensitivities $results {d8 d7} {cl_follower 0.01 cr_follower 0.01}] {
+        lappend out $key [format %.4f [dict get $values d8]] [format %.4f [dict get $values d7]]
     }
     return $out
-} -result {n_vt 0.700 p_vt -0.300 n_beta -0.050 p_beta 0.050}
+} -result {cl_follower -0.0600 -0.0600 cr_follower 0.0600 0.0600}
+
+test ca_budget-4.6 {a branch step missing from the results fails} -body {
+    cabudget::level_terms {cl_switch {d8 0.1 d7 0.1}} [caBudgetTest::sigmas] d8 8
+} -returnCodes error -result {key "cl_follower" not known in dictionary}
 
 # MISS RATE
 
-test ca_budget-5.1 {with no Vsw spread the all-high miss is the normal tail} -body {
-    format %.6f [cabudget::miss_rate 0.46 0.0 0.44 0.44 0.01 0.001 0.0 8]
+test ca_budget-5.1 {with no offset spread the all-high miss is the normal tail} -body {
+    format %.6f [cabudget::miss_rate 0.02 -1.0 0.01 0.001 0.0 8]
 } -result 0.022750
 
-test ca_budget-5.2 {with no Vsw spread the one-low miss covers eight vectors} -body {
-    format %.6f [cabudget::miss_rate 1.0 0.41 0.44 0.44 0.001 0.01 0.0 8]
+test ca_budget-5.2 {with no offset spread the one-low miss covers eight vectors} -body {
+    format %.6f [cabudget::miss_rate 1.0 -0.03 0.001 0.01 0.0 8]
 } -result 0.010748
 
-# Normals add: sigma 3 mV on V8 and 4 mV on Vsw give 5 mV, and 10 mV of
-# distance is 2 sigma.
-test ca_budget-5.3 {the integral over the common offset matches the combined normal} -body {
-    format %.6f [cabudget::miss_rate 0.45 0.0 0.44 0.44 0.003 0.001 0.004 8]
+# Normals add: sigma 3 mV on d8 and 4 mV on the offset give 5 mV, and
+# 10 mV of margin is 2 sigma.
+test ca_budget-5.3 {the integral over the latch offset matches the combined normal} -body {
+    format %.6f [cabudget::miss_rate 0.01 -1.0 0.003 0.001 0.004 8]
 } -result 0.022750
 
-test ca_budget-5.6 {each vector is judged against its own threshold} -body {
-    format %.6f [cabudget::miss_rate 1.0 0.41 0.20 0.44 0.001 0.01 0.0 8]
-} -result 0.010748
+test ca_budget-5.6 {each vector is judged against its own margin} -body {
+    list [format %.6f [cabudget::miss_rate 1.0 -0.03 0.001 0.01 0.0 8]] \
+        [format %.6f [cabudget::miss_rate 0.02 -1.0 0.01 0.001 0.0 8]]
+} -result {0.010748 0.022750}
 
 test ca_budget-5.4 {tail of a zero sigma is a step} -body {
     list [cabudget::tail 0.01 0.0] [cabudget::tail -0.01 0.0]
@@ -332,57 +343,37 @@ test ca_budget-6.5 {a hand sigma of zero fails} -body {
     cabudget::compare 1e-3 0.0 {0.7 1.4}
 } -returnCodes error -result {hand sigma is not positive: 0.0}
 
-# CLOSED-LOOP THRESHOLDS
+# OFFSET BISECTION
 
-test ca_budget-7.1 {C8 is the first value found to read all high 0} -body {
-    lassign [cabudget::edge caBudgetTest::reads_low 0.25e-15 4e-15 20] below above
-    list [expr {$below < 1.3e-15 && $above >= 1.3e-15}] [expr {($above - $below) < 1e-20}] \
-        [format %.4f [expr {$above * 1e15}]]
-} -result {1 1 1.3000}
+# 14 halvings of +-80 mV leave steps of 9.77 uV; an offset within two steps
+# of either end fails.
 
-test ca_budget-7.2 {C7 is the last value found to hold A low at 1} -body {
-    lassign [cabudget::edge caBudgetTest::holds_high 0.25e-15 4e-15 20] below above
-    list [expr {$below <= 1.6e-15 && $above > 1.6e-15}] [format %.4f [expr {$below * 1e15}]]
-} -result {1 1.6000}
+test ca_budget-7.1 {the forced latch is bisected with alter, Y falling as CL rises} -body {
+    set lines [cabudget::latch_lines 3.2e-9 y 1.2]
+    list [lindex $lines 0] [lindex $lines 2] [lsearch -inline -glob $lines {alter *}] \
+        [lsearch -inline -glob $lines {tran *}] [lrange $lines 9 11] [lindex $lines end] \
+        [llength [lsearch -all -exact $lines reset]]
+} -result {{set offset_low = -0.08} {repeat 14} {alter vdiff dc = $offset_middle} {tran 1e-11 3.2e-09 0 1e-11} {{set offset_high = "$offset_middle"} else {set offset_low = "$offset_middle"}} {print offset} 0}
 
-test ca_budget-7.3 {a bracket that does not straddle the decision fails} -body {
-    cabudget::edge caBudgetTest::reads_low 1.5e-15 4e-15 20
-} -returnCodes error -result {comb bracket 1.500 to 4.000 fF does not straddle the decision: both ends give 1}
+test ca_budget-7.2 {the cell is bisected by parameter, Y rising as the offset rises} -body {
+    set lines [cabudget::cell_offset_lines 2e-9 1.2]
+    list [lrange $lines 0 2] [lsearch -all -inline -glob $lines {alterparam in_cl_vt*}] \
+        [llength [lsearch -all -exact $lines reset]] [lsearch -all -inline -glob $lines {tran *}] \
+        [lsearch -all -inline -glob $lines {set offset_low = "*}]
+} -result {{{alterparam cycles=1} {alterparam held=0} {echo cell case all_high}} {{alterparam in_cl_vt = $offset_middle} {alterparam in_cl_vt = $offset_middle}} 2 {{tran 2e-10 6.18e-09 0 2e-10} {tran 2e-10 1.238e-08 0 2e-10}} {{set offset_low = "$offset_middle"} {set offset_low = "$offset_middle"}}}
 
-test ca_budget-7.4 {all high is read in cycle 1, A low in cycle 2 after a cycle low} -body {
-    list [cabudget::decision_case all_high 1.3e-15] [cabudget::decision_case a_low 1.6e-15]
-} -result {{ccomb 1.3e-15 cycles 1 held 0} {ccomb 1.6e-15 cycles 2 held 1}}
+test ca_budget-7.3 {an offset at the end of the bracket fails} -body {
+    cabudget::check_offset 0.079985
+} -returnCodes error -result {latch offset 79.98 mV lies at the end of the bracket of +-80.00 mV: the latch did not change its decision}
 
-test ca_budget-7.5 {the cell script reads Y in every cycle of a case} -body {
-    set lines [split [cabudget::cell_script 2e-9 [list a_low [cabudget::decision_case a_low 1.6e-15]]] \n]
-    list [lindex $lines 0] [lsearch -all -inline -glob $lines {alterparam held=*}] \
-        [lsearch -all -inline -glob $lines {meas tran *}] [lindex $lines end]
-} -result {{set num_threads=1} {{alterparam held=1}} {{meas tran y1 find v(y) at=4.18e-09} {meas tran y2 find v(y) at=8.38e-09}} quit}
+test ca_budget-7.4 {an offset just inside the bracket passes} -body {
+    cabudget::check_offset -0.07997
+} -result -0.07997
 
-# EQUAL MARGINS
-
-# V8 - 0.45 = 0.43 - V7 where 0.2 + 0.25 C + 0.18 + 0.2 C = 0.88, at
-# C = 1.1111 fF, and both margins are 27.78 mV.
-test ca_budget-8.1 {C is set where the two voltage margins are equal} -body {
-    set thresholds {veff8 0.45 veff7 0.43}
-    set found [cabudget::bisect caBudgetTest::rising $thresholds 0.25e-15 4e-15 20]
-    set levels [dict get $found levels]
-    list [format %.4f [expr {[dict get $found c] * 1e15}]] \
-        [format %.2f [expr {([dict get $levels v8] - 0.45) * 1e3}]] \
-        [format %.2f [expr {(0.43 - [dict get $levels v7]) * 1e3}]]
-} -result {1.1111 27.78 27.78}
-
-test ca_budget-8.2 {a bracket without equal margins fails} -body {
-    cabudget::bisect caBudgetTest::rising {veff8 0.45 veff7 0.43} 1.5e-15 4e-15 20
-} -returnCodes error -match glob -result {comb bracket 1.500 to 4.000 fF does not hold equal margins*}
-
-test ca_budget-8.3 {a falling level function fails} -body {
-    cabudget::bisect caBudgetTest::falling {veff8 0.45 veff7 0.43} 0.25e-15 4e-15 20
-} -returnCodes error -match glob -result {comb bracket * does not hold equal margins*}
-
-test ca_budget-8.4 {a level function that is not monotonic fails} -body {
-    cabudget::bisect caBudgetTest::bumped {veff8 0.42 veff7 0.42} 0.25e-15 4e-15 20
-} -returnCodes error -result {margin difference is not monotonic in C at 2.125 fF}
+test ca_budget-7.5 {a latch log stuck at the end of its bracket fails} -body {
+    set results [ngspice::parse_log latch [caBudgetTest::read_case ca_budget_latch_stuck.txt]]
+    cabudget::check_offset [dict get $results nominal offset]
+} -returnCodes error -match glob -result {latch offset 79.99 mV lies at the end of the bracket*}
 
 # MONTE CARLO RESULTS
 
@@ -399,9 +390,9 @@ test ca_budget-9.3 {identical first samples fail} -body {
     cabudget::check_redrawn [dict create s1 $sample s2 $sample]
 } -returnCodes error -result {the first two Monte Carlo samples are identical: reset did not redraw the mismatch}
 
-test ca_budget-9.4 {differing first samples pass} -body {
+test ca_budget-9.4 {first samples that differ only in the latch offset pass} -body {
     set sample [caBudgetTest::sample {0 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2}]
-    cabudget::check_redrawn [dict create s1 $sample s2 [dict replace $sample vsw 0.421]]
+    cabudget::check_redrawn [dict create s1 $sample s2 [dict replace $sample offset 0.0011]]
 } -result {}
 
 test ca_budget-9.5 {mean and sample sigma} -body {
@@ -413,22 +404,36 @@ test ca_budget-9.6 {a Monte Carlo log cut short fails} -body {
     cabudget::mc_results [caBudgetTest::read_case ca_budget_mc_short.txt] 1 2
 } -returnCodes error -result {ngspice log ends before the end of the session}
 
-test ca_budget-9.7 {a levels log without the switching point fails} -body {
-    cabudget::levels_results [caBudgetTest::read_case ca_budget_levels_missing.txt] nominal 1
-} -returnCodes error -result {measurement vsw is missing in case nominal}
+test ca_budget-9.7 {a levels log without CR for A low fails} -body {
+    cabudget::levels_results [caBudgetTest::read_case ca_budget_levels_missing.txt] nominal
+} -returnCodes error -result {measurement cr7 is missing in case nominal}
 
-test ca_budget-9.8 {the session seeds, redraws before both parts of every sample and runs one thread} -body {
-    set lines [split [cabudget::mc_script 4 3 1861 2e-9 0.42 1.2] \n]
+test ca_budget-9.8 {the session seeds, redraws before all three parts of every sample and runs one thread} -body {
+    set lines [split [cabudget::mc_script 4 3 1861 2e-9 0.58 0.47 1.2] \n]
     list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [llength [lsearch -all -exact $lines reset]] \
         [llength [lsearch -all -exact $lines run]] [lsearch -all -inline -glob $lines {echo mc case *}] \
-        [lsort -unique [lsearch -all -inline -glob $lines {option reltol=*}]] [lindex $lines end]
-} -result {{set num_threads=1} {set rndseed=1861} setseed 6 6 {{echo mc case s4} {echo mc case s5} {echo mc case s6}} {{option reltol=1e-3} {option reltol=1e-4}} quit}
+        [lsort -unique [lsearch -all -inline -glob $lines {option reltol=*}]] \
+        [lsearch -all -inline -glob $lines {alterparam kcomb=*}] [lsearch -all -inline -glob $lines {alterparam vcm=*}] \
+        [lindex $lines end]
+} -result {{set num_threads=1} {set rndseed=1861} setseed 9 6 {{echo mc case s4} {echo mc case s5} {echo mc case s6}} {{option reltol=1e-3} {option reltol=1e-4}} {{alterparam kcomb=0.47}} {{alterparam vcm=0.58}} quit}
 
-test ca_budget-9.9 {Y is read just before each CLK fall} -body {
+# CLK low 1.2 ns, high for 2 ns to the enable and 3 ns more: a period of
+# 6.2 ns, the enable at 3.2 and 9.4 ns, Y read 20 ps before 6.2 ns.
+test ca_budget-9.9 {levels at the latch's enable, Y just before each CLK fall} -body {
     set times [cabudget::mc_times 2e-9]
-    list [format %.3g [dict get $times v8]] [format %.3g [dict get $times v7]] \
+    list [format %.3g [dict get $times d8]] [format %.3g [dict get $times d7]] \
         [format %.4g [lindex [dict get $times y] 0]] [llength [dict get $times y]]
-} -result {3.2e-09 7.4e-09 4.18e-09 9}
+} -result {3.2e-09 9.4e-09 6.18e-09 9}
+
+test ca_budget-9.10 {the nominal Monte Carlo deck just outside the levels deck fails} -body {
+    set nominal [caBudgetTest::sample {0.0 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2}]
+    cabudget::nominal_difference $nominal {d8 0.03 d7 -0.0211} 0.001 1.2
+} -returnCodes error -result {the Monte Carlo deck without mismatch is 1.10 mV away from the levels deck}
+
+test ca_budget-9.11 {the nominal Monte Carlo deck just inside the levels deck passes} -body {
+    set nominal [caBudgetTest::sample {0.0 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2}]
+    format %.4f [cabudget::nominal_difference $nominal {d8 0.03 d7 -0.0209} 0.001 1.2]
+} -result 0.0009
 
 # RESULT FILE
 
@@ -444,7 +449,7 @@ test ca_budget-10.2 {a garbled result file fails} -body {
 
 test ca_budget-10.3 {a result file without a number for a key fails} -body {
     cabudget::read_summary [caBudgetTest::case ca_budget_result_nomargin.tcl]
-} -returnCodes error -match glob -result {budget result *ca_budget_result_nomargin.tcl gives no number for margin_sigma: high}
+} -returnCodes error -match glob -result {budget result *ca_budget_result_nomargin.tcl gives no number for margin_1p00: high}
 
 test ca_budget-10.4 {a sweep point without its whole-cell check fails} -body {
     cabudget::read_summary [caBudgetTest::case ca_budget_result_nocheck.tcl]
@@ -453,6 +458,30 @@ test ca_budget-10.4 {a sweep point without its whole-cell check fails} -body {
 test ca_budget-10.5 {a missing result file fails} -body {
     cabudget::read_summary [caBudgetTest::case ca_budget_result_none.tcl]
 } -returnCodes error -match glob -result {budget result not found: *ca_budget_result_none.tcl}
+
+test ca_budget-10.6 {comb scales become keys} -body {
+    list [cabudget::scale_label 1.0] [cabudget::scale_label 0.47]
+} -result {1p00 0p47}
+
+# SWEEP ORDER
+
+proc caBudgetTest::point {index margin1 margin2 pass} {
+    dict create index $index pass $pass budgets [dict create 1.0 [dict create budget [dict create margin $margin1]] \
+        0.47 [dict create budget [dict create margin $margin2]]]
+}
+
+test ca_budget-12.1 {the first point must reach the target at both comb scales} -body {
+    cabudget::first_point [list [caBudgetTest::point 1 2.5 1.9 1] [caBudgetTest::point 2 2.0 2.1 1] \
+        [caBudgetTest::point 3 1.9 2.5 1]]
+} -result 2
+
+test ca_budget-12.2 {a point that fails its whole-cell check is passed over} -body {
+    cabudget::first_point [list [caBudgetTest::point 1 2.5 2.5 0] [caBudgetTest::point 2 2.0 2.1 1]]
+} -result 2
+
+test ca_budget-12.3 {no point at the target gives none} -body {
+    cabudget::first_point [list [caBudgetTest::point 1 1.99 2.5 1] [caBudgetTest::point 2 2.5 1.99 1]]
+} -result {}
 
 # DECKS
 

@@ -41,18 +41,25 @@ test ca-design-3.1 {the hand budget's sigmas agree with the Monte Carlo of the s
     set summary [caDesignTest::budget]
     lassign [dict get $summary ratio_limits] lower upper
     set outside {}
-    foreach name {v8 v7 vsw} {
-        set ratio [dict get $summary ratio_$name]
-        if {$ratio < $lower || $ratio > $upper} {
-            lappend outside "$name $ratio"
+    foreach scale {1p00 0p47} {
+        foreach name {d8 d7 offset} {
+            set ratio [dict get $summary ratio_${name}_$scale]
+            if {$ratio < $lower || $ratio > $upper} {
+                lappend outside "$name at $scale: $ratio"
+            }
         }
     }
     return $outside
 } -result {}
 
-test ca-design-3.2 {the drawn point keeps at least 2 sigma of margin at tt} -body {
+test ca-design-3.2 {the drawn point keeps at least 2 sigma of margin at tt with the comb as extracted} -body {
     set summary [caDesignTest::budget]
-    expr {[dict get $summary margin_sigma] >= 2.0}
+    expr {[dict get $summary margin_1p00] >= 2.0}
+} -result 1
+
+test ca-design-3.4 {the drawn point keeps at least 2 sigma of margin at tt with the comb at its field value} -body {
+    set summary [caDesignTest::budget]
+    expr {[dict get $summary margin_0p47] >= 2.0}
 } -result 1
 
 test ca-design-3.3 {the sweep of predicted yield against area holds at least four points} -body {

@@ -52,4 +52,28 @@ test ca-fmin-2.2 {results file reads back through the window bench} -body {
     cawindow::read_fmin $path
 } -result {typ_1p20V_25C 12762.5 slow_1p08V_125C 119465}
 
+test ca-fmin-2.3 {only the comb as extracted goes to the results file} -body {
+    lrange [split [cafmin::results_text [list {corner typ_1p20V_25C k 1.0 fmin 2195.1} \
+        {corner typ_1p20V_25C k 0.47 fmin 3300.2} {corner slow_1p08V_125C k 0.47 fmin 120000} \
+        {corner slow_1p08V_125C k 1.0 fmin 103477}]] \n] 1 end
+} -result {{typ_1p20V_25C fmin_hz 2195.1} {slow_1p08V_125C fmin_hz 103477} {}}
+
+# READING INSTANT
+
+test ca-fmin-3.1 {V(CL) read 1 ps before the latch's enable passes} -body {
+    cafmin::reading_before_enable 3.358e-9 3.359e-9
+} -result {}
+
+test ca-fmin-3.2 {V(CL) read at the latch's enable fails} -body {
+    cafmin::reading_before_enable 3.358e-9 3.358e-9
+} -returnCodes error -result {V(CL) is read at 3.358 ns, not before the latch's enable at 3.358 ns}
+
+test ca-fmin-3.3 {V(CL) read after the latch's enable fails} -body {
+    cafmin::reading_before_enable 3.465e-9 3.358e-9
+} -returnCodes error -result {V(CL) is read at 3.465 ns, not before the latch's enable at 3.358 ns}
+
+test ca-fmin-3.4 {a garbled enable time fails} -body {
+    cafmin::reading_before_enable 3.358e-9 3.46S-9
+} -returnCodes error -result {enable time is not a number: 3.46S-9}
+
 cleanupTests

@@ -1,6 +1,6 @@
 * UNSTAK_NAND8_CA_X1 core after the evaluate pulse, with and without its keeper, typical corner
 .lib cornerMOSlv.lib mos_tt
-.include ../../build/sch/UNSTAK_NAND8_CA_X1.spice
+.include ca_sense_inverter.spice
 .temp 25
 .param vdd=1.2 pulse=2.295n
 

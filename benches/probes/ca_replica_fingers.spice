@@ -5,6 +5,32 @@
 * CR from a cleared plate, so that CR holds the same capacitance as CL and
 * sits halfway between the levels of eight and seven high inputs for any
 * comb value. A PMOS pair compares CL with CR while RST is low.
+* TOP AND PULSE OF THE SCHEMATIC AS FIRST SIZED
+.subckt UNSTAK_NAND8_CA_X1 Y CLK A B C D E F G H VDD VSS
+xpulse CLK EV RST VDD VSS ca8_pulse
+xcore A B C D E F G H EV RST CLK Y VDD VSS ca8_core
+.ends
+
+.subckt ca8_pulse CLK EV RST VDD VSS
+Xrst_n RST CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xrst_p RST CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+Xdelay1_n D1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=1
+Xdelay1_p D1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xload1 VSS D1 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xdelay2_n D2 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xdelay2_p D2 D1 VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1 m=1
+Xload2 VDD D2 VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+Xdelay3_n D3 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=1
+Xdelay3_p D3 D2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xload3 VSS D3 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xdelay4_n CLKD D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xdelay4_p CLKD D3 VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1 m=1
+Xev_pa NOR RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xev_pb EV CLKD NOR VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xev_na EV RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xev_nb EV CLKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends
+
 .subckt ca8_core A B C D E F G H EV RST HOLD Y VDD VSS
 xbranch_a A EV RST CL VSS ca8_branch
 xbranch_b B EV RST CL VSS ca8_branch

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 C {UNSTAK_NAND8_CA_X1/ca8_pulse.sym} 0 0 0 0 {name=xpulse}
-C {devices/lab_pin.sym} -80 -20 0 0 {name=l147 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 80 -20 2 0 {name=l148 sig_type=std_logic lab=EV}
-C {devices/lab_pin.sym} 80 20 2 0 {name=l149 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} -20 -80 0 0 {name=l150 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 -40 0 0 {name=l147 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 80 -40 2 0 {name=l148 sig_type=std_logic lab=EV}
+C {devices/lab_pin.sym} 80 0 2 0 {name=l149 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 80 40 2 0 {name=l166 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l150 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {UNSTAK_NAND8_CA_X1/ca8_core.sym} 400 0 0 0 {name=xcore}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l152 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 320 -160 0 0 {name=l153 sig_type=std_logic lab=B}
@@ -21,7 +22,7 @@ C {devices/lab_pin.sym} 320 40 0 0 {name=l158 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 320 80 0 0 {name=l159 sig_type=std_logic lab=H}
 C {devices/lab_pin.sym} 320 120 0 0 {name=l160 sig_type=std_logic lab=EV}
 C {devices/lab_pin.sym} 320 160 0 0 {name=l161 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 320 200 0 0 {name=l162 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l162 sig_type=std_logic lab=CLKD}
 C {devices/lab_pin.sym} 480 -200 2 0 {name=l163 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l164 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l165 sig_type=std_logic lab=VSS}

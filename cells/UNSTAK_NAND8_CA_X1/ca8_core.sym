@@ -35,7 +35,7 @@ B 5 -82.5 37.5 -77.5 42.5 {name=G dir=in}
 B 5 -82.5 77.5 -77.5 82.5 {name=H dir=in}
 B 5 -82.5 117.5 -77.5 122.5 {name=EV dir=in}
 B 5 -82.5 157.5 -77.5 162.5 {name=RST dir=in}
-B 5 -82.5 197.5 -77.5 202.5 {name=HOLD dir=in}
+B 5 -82.5 197.5 -77.5 202.5 {name=CLKD dir=in}
 B 5 77.5 -202.5 82.5 -197.5 {name=Y dir=out}
 B 5 -22.5 -262.5 -17.5 -257.5 {name=VDD dir=inout}
 B 5 -22.5 257.5 -17.5 262.5 {name=VSS dir=inout}
@@ -50,7 +50,7 @@ T {G} -55 35 0 0 0.15 0.15 {}
 T {H} -55 75 0 0 0.15 0.15 {}
 T {EV} -55 115 0 0 0.15 0.15 {}
 T {RST} -55 155 0 0 0.15 0.15 {}
-T {HOLD} -55 195 0 0 0.15 0.15 {}
+T {CLKD} -55 195 0 0 0.15 0.15 {}
 T {Y} 55 -205 0 1 0.15 0.15 {}
 T {VDD} -15 -235 0 0 0.15 0.15 {}
 T {VSS} -15 225 0 0 0.15 0.15 {}

@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 1460 -200 0 0 {name=l145 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 1540 -200 2 0 {name=l146 sig_type=std_logic lab=VDD}
 N 1520 -100 1520 -80 {lab=NOR}
 N 1520 -20 1520 0 {lab=EV}
-N 1460 -50 1480 -50 {lab=CLKD}
+N 1460 -50 1480 -50 {lab=CLKE}
 N 1520 -50 1540 -50 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -50 0 0 {name=ev_pb
 l=0.13u
@@ -242,7 +242,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -100 3 0 {name=l147 sig_type=std_logic lab=NOR}
 C {devices/lab_pin.sym} 1520 0 1 0 {name=l148 sig_type=std_logic lab=EV}
-C {devices/lab_pin.sym} 1460 -50 0 0 {name=l149 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 1460 -50 0 0 {name=l149 sig_type=std_logic lab=CLKE}
 C {devices/lab_pin.sym} 1540 -50 2 0 {name=l150 sig_type=std_logic lab=VDD}
 N 1520 100 1520 120 {lab=EV}
 N 1520 180 1520 200 {lab=VSS}
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 1460 150 0 0 {name=l153 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 1540 150 2 0 {name=l154 sig_type=std_logic lab=VSS}
 N 1720 100 1720 120 {lab=EV}
 N 1720 180 1720 200 {lab=VSS}
-N 1660 150 1680 150 {lab=CLKD}
+N 1660 150 1680 150 {lab=CLKE}
 N 1720 150 1740 150 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=ev_nb
 l=0.13u
@@ -274,10 +274,91 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 100 3 0 {name=l155 sig_type=std_logic lab=EV}
 C {devices/lab_pin.sym} 1720 200 1 0 {name=l156 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1660 150 0 0 {name=l157 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 1660 150 0 0 {name=l157 sig_type=std_logic lab=CLKE}
 C {devices/lab_pin.sym} 1740 150 2 0 {name=l158 sig_type=std_logic lab=VSS}
+N 820 650 820 670 {lab=D5}
+N 820 730 820 750 {lab=VSS}
+N 760 700 780 700 {lab=CLKD}
+N 820 700 840 700 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=delay5_n
+l=0.26u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 650 3 0 {name=l159 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 820 750 1 0 {name=l160 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 760 700 0 0 {name=l161 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 840 700 2 0 {name=l162 sig_type=std_logic lab=VSS}
+N 820 450 820 470 {lab=VDD}
+N 820 530 820 550 {lab=D5}
+N 760 500 780 500 {lab=CLKD}
+N 820 500 840 500 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=delay5_p
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 450 3 0 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 550 1 0 {name=l164 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 760 500 0 0 {name=l165 sig_type=std_logic lab=CLKD}
+C {devices/lab_pin.sym} 840 500 2 0 {name=l166 sig_type=std_logic lab=VDD}
+N 970 800 970 820 {lab=VSS}
+N 970 880 970 900 {lab=VSS}
+N 910 850 930 850 {lab=D5}
+N 970 850 990 850 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 850 0 0 {name=load5
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 970 800 3 0 {name=l168 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 970 900 1 0 {name=l169 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 910 850 0 0 {name=l170 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 990 850 2 0 {name=l171 sig_type=std_logic lab=VSS}
+N 1120 650 1120 670 {lab=CLKE}
+N 1120 730 1120 750 {lab=VSS}
+N 1060 700 1080 700 {lab=D5}
+N 1120 700 1140 700 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=delay6_n
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 650 3 0 {name=l172 sig_type=std_logic lab=CLKE}
+C {devices/lab_pin.sym} 1120 750 1 0 {name=l173 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 700 0 0 {name=l174 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 1140 700 2 0 {name=l175 sig_type=std_logic lab=VSS}
+N 1120 450 1120 470 {lab=VDD}
+N 1120 530 1120 550 {lab=CLKE}
+N 1060 500 1080 500 {lab=D5}
+N 1120 500 1140 500 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 500 0 0 {name=delay6_p
+l=0.26u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 450 3 0 {name=l176 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 550 1 0 {name=l177 sig_type=std_logic lab=CLKE}
+C {devices/lab_pin.sym} 1060 500 0 0 {name=l178 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 1140 500 2 0 {name=l179 sig_type=std_logic lab=VDD}
 C {devices/ipin.sym} -300 300 0 0 {name=pclk lab=CLK}
 C {devices/opin.sym} -300 340 0 0 {name=pev lab=EV}
 C {devices/opin.sym} -300 380 0 0 {name=prst lab=RST}
-C {devices/iopin.sym} -300 420 0 0 {name=pvdd lab=VDD}
-C {devices/iopin.sym} -300 460 0 0 {name=pvss lab=VSS}
+C {devices/opin.sym} -300 420 0 0 {name=pclkd lab=CLKD}
+C {devices/iopin.sym} -300 460 0 0 {name=pvdd lab=VDD}
+C {devices/iopin.sym} -300 500 0 0 {name=pvss lab=VSS}

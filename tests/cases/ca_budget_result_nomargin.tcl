@@ -1,1 +1,1 @@
-ratio_v8 1.1 ratio_v7 0.9 ratio_vsw 1.05 margin_sigma high predicted_miss 1.2e-4 mc_misses 0 mc_samples 100 sweep {}
+ratio_d8_1p00 1.1 ratio_d7_1p00 0.9 ratio_offset_1p00 1.05 margin_1p00 high predicted_miss_1p00 1.2e-4 mc_misses_1p00 0 ratio_d8_0p47 1.1 ratio_d7_0p47 0.9 ratio_offset_0p47 1.05 margin_0p47 2.1 predicted_miss_0p47 3e-3 mc_misses_0p47 1 mc_samples 60 sweep {}

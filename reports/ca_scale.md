@@ -6,10 +6,10 @@ Every capacitor of the netlist is multiplied by one factor k, so k = 1 is the co
 
 | Design | Corner | k low | k high |
 | --- | --- | ---: | ---: |
-| drawn | typ_1p20V_25C | 0.859 | 1.103 |
-| drawn | slow_1p08V_125C | 0.822 | 1.056 |
-| replica_latch | typ_1p20V_25C | 0.050 or less | 1.976 |
-| replica_latch | slow_1p08V_125C | 0.050 or less | 2.116 |
+| drawn | typ_1p20V_25C | 0.050 or less | 4.000 or more |
+| drawn | slow_1p08V_125C | 0.050 or less | 4.000 or more |
+| sense_inverter | typ_1p20V_25C | 0.859 | 1.103 |
+| sense_inverter | slow_1p08V_125C | 0.822 | 1.056 |
 
-- drawn: k from 0.859 to 1.056 at both corners, so the requirement is not met.
-- replica_latch: k from 0.050 to 1.976 at both corners, so the requirement is met.
+- drawn: k from 0.050 to 4.000 at both corners, so the requirement is met.
+- sense_inverter: k from 0.859 to 1.056 at both corners, so the requirement is not met.
