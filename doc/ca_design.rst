@@ -121,9 +121,9 @@ The schematic is hierarchical (``cells/UNSTAK_NAND8_CA_X1/``): the cell holds th
 
 The reset phase is the paper's: while CLK is low, RST clears every plate, CL and CR, and the branches are cut from CL and CR because EV is low. The evaluate switch sits between the input and the follower's drain (second review, S1), so a node that held charge from an earlier high input is returned to the input level as soon as EV rises.
 
-When CLK rises, EV rises and every branch with a high input charges its plate to about vdd less a threshold, which raises CL through the comb. CR rises in the same way, from seven full replica branches, a high half branch and a low half branch. CR therefore has CL's plates, junctions and combs, and it lies between the levels of eight and seven high inputs whatever the comb's absolute value is. The half combs are split 0.6 to 0.3 fF rather than evenly, which moves CR up by about a millivolt per 0.05 fF. That split centres the cell's effective margins at k = 1 at both corners (probes of the in-cell bisection that the budget uses, before commit {{COMMIT}}).
+When CLK rises, EV rises and every branch with a high input charges its plate to about vdd less a threshold, which raises CL through the comb. CR rises in the same way, from seven full replica branches, a high half branch and a low half branch. CR therefore has CL's plates, junctions and combs, and it lies between the levels of eight and seven high inputs whatever the comb's absolute value is. The half combs are split 0.6 to 0.3 fF rather than evenly, which moves CR up by about a millivolt per 0.05 fF. That split centres the cell's effective margins at k = 1 at both corners (probes of the in-cell bisection that the budget uses, before commit 8e586f6).
 
-CLKD rises after four inverter delays and enables the latch, a StrongARM with a PMOS input pair whose reset holds its outputs at VSS. EV stays high for two more delays, until CLKE rises. The latch thus compares CL with CR while the branches still hold their plates, and EV's fall, which pulls every plate down as the follower shares its charge with the switch's drain, only comes after the latch has begun to regenerate. With the half combs at 0.5 and 0.4 fF, the latch at a third of its drawn width and EV falling as the latch was enabled, the cell's effective margins at tt and k = 1 were 17.0 and -12.8 mV. Holding EV two delays longer raised them to 24.3 and -16.9 mV (probes before commit {{COMMIT}}). The latch then holds its decision for the rest of CLK high without static current, so leakage of CL after the decision no longer reaches Y, and no keeper is needed. A dummy inverter loads OUTL as Y's inverter loads OUTR, so the latch is symmetric.
+CLKD rises after four inverter delays and enables the latch, a StrongARM with a PMOS input pair whose reset holds its outputs at VSS. EV stays high for two more delays, until CLKE rises. The latch thus compares CL with CR while the branches still hold their plates, and EV's fall, which pulls every plate down as the follower shares its charge with the switch's drain, only comes after the latch has begun to regenerate. With the half combs at 0.5 and 0.4 fF, the latch at a third of its drawn width and EV falling as the latch was enabled, the cell's effective margins at tt and k = 1 were 17.0 and -12.8 mV. Holding EV two delays longer raised them to 24.3 and -16.9 mV (probes before commit 8e586f6). The latch then holds its decision for the rest of CLK high without static current, so leakage of CL after the decision no longer reaches Y, and no keeper is needed. A dummy inverter loads OUTL as Y's inverter loads OUTR, so the latch is symmetric.
 
 The cell as first sized sensed CL with a skewed inverter and a keeper. Its netlist is kept as ``benches/probes/ca_sense_inverter.spice`` for the comb-scale comparison below. Without its keeper its decision reverted after the pulse (probe ``benches/probes/ca_no_keeper.sp``, tt, all inputs high: V(CL) fell from 0.449 V at the end of the pulse to 0.344 V 15 ns later, and Y stayed at 1.2 V).
 
@@ -132,7 +132,7 @@ Evaluation window and evaluate pulse
 
 The window bench (``make ca-window``, report "Evaluation window and evaluate pulse of UNSTAK_NAND8_CA_X1") drives the core with plain CLK gating, its latch held in reset, and applies every deciding vector: all inputs high, and each input low with both histories of S1. The window is read from V(CL) - V(CR). Its lower edge is the least CLK high time from which all inputs high keep CL above CR, and its upper edge the greatest at which every one-low vector still has CL below CR. The same runs measure the cell's own pulse and the time from CLK rising to the latch's enable.
 
-.. list-table:: Windows and pulse, ``make ca-window`` before commit {{COMMIT}}
+.. list-table:: Windows and pulse, ``make ca-window`` before commit 8e586f6
    :header-rows: 1
 
    * - Corner
@@ -189,7 +189,7 @@ The extracted value is 2.89 times the parallel-plate hand value, so the comparis
 Sizing from the mismatch budget
 -------------------------------
 
-The spread budget (``make ca-budget``, report "Mismatch budget and pre-layout sizing of UNSTAK_NAND8_CA_X1", before commit {{COMMIT}}) reads the kit's mismatch parameters from the installed model files at run time and works at typ_1p20V_25C, at k = 1 and at k = 0.47, the field value of the comb at typical line width.
+The spread budget (``make ca-budget``, report "Mismatch budget and pre-layout sizing of UNSTAK_NAND8_CA_X1", before commit 8e586f6) reads the kit's mismatch parameters from the installed model files at run time and works at typ_1p20V_25C, at k = 1 and at k = 0.47, the field value of the comb at typical line width.
 
 - The branch devices set the spread of CL - CR at the latch's enable. A 10 mV source in series with the gate of the switch or the follower of one branch on CL, one full replica branch on CR, and each half branch gives its sensitivity, and each term counts once per branch that it stands for.
 - The latch sets an input offset. It is bisected on a copy of the latch whose CL and CR are forced by ideal sources, with a 10 mV gate step or a 1% change of m on each of the six devices of the input and cross-coupled pairs in turn.
@@ -335,14 +335,14 @@ Designs tried
      - 3.45 at k = 1, 3.37 at 0.47
      - 136.3
 
-The k ranges of the first and the drawn design come from ``make ca-scale`` before commit {{COMMIT}}, and those of the three replica designs from the same bench with all designs in the CI run of commit e09e007. The two designs on the sense inverter that found no range were run as probes of the cell with its own pulse at tt, before commit 3f3f32e, with k from 0.38 to 1.3. The margin of the first design is its mismatch budget at the drawn point, and those of the last two come from ``make ca-budget``, the second last before commit {{COMMIT}} with its own half combs of 0.45 fF each.
+The k ranges of the first and the drawn design come from ``make ca-scale`` before commit 8e586f6, and those of the three replica designs from the same bench with all designs in the CI run of commit e09e007. The two designs on the sense inverter that found no range were run as probes of the cell with its own pulse at tt, before commit 3f3f32e, with k from 0.38 to 1.3. The margin of the first design is its mismatch budget at the drawn point, and those of the last two come from ``make ca-budget``, the second last before commit 8e586f6 with its own half combs of 0.45 fF each.
 
 - **Load comb.** With CL loaded by a comb of the same geometry to VSS, the step would depend only on comb ratios if the comb dominated CL's device capacitance. The levels at the peak of CL came to 0.291 V with all inputs high and 0.258 V with one low at k = 1, and neither of two sense inverters (N 2/0.13 with P 0.15/0.5, N 2/0.26 with P 0.15/1) switched between them. Fitting charge sharing to the large-comb probe below gives about 5.3 fF of device capacitance on CL. By charge sharing, the level of all inputs high at k = 0.38 only rises above that of one input low at k = 1 when the comb on CL exceeds about ten times that (about 55 fF), whatever share of it goes to VSS, and the step shrinks with every fF that goes there.
 - **Large combs.** With 11 fF per branch, CL peaked at 0.645 V with all inputs high at k = 0.38, under the 0.701 V of one input low at k = 1, so no fixed threshold serves the range. The plates also charge less completely within the pulse as the comb grows, which adds a dependence on k of its own.
 - **Replica sense point.** A replica branch drives 7.5 combs onto a node CR, and half a comb hangs on CR from a cleared plate, so CR holds CL's capacitance and sits between the levels of eight and seven high inputs. A PMOS pair compares CL with CR while RST is low, and the first design's keeper latches its output. With single-finger replica devices the cell meets the requirement at both corners, from 0.362 at tt.
 - **The same in fingers.** Split into fingers as a row draws them, the replica's junctions change, and the cell reads one input low as all high at k = 1 at tt. In a probe with the comparator's tail held off, before commit 3f3f32e, CL lay 21 mV under CR with all inputs high at k = 1 at tt, where about 25 mV above was intended.
 - **Matched replica, latch after EV.** Nine copies of the branch itself set CR, so CR has CL's plates and junctions as well as its combs, and a StrongARM latch with a PMOS input pair compares CL with CR. Enabled once EV had fallen, the latch saw the plates after they had shared their charge with the switches' drains, at 0.56 V in a probe before commit fe70427 against 0.776 V with the latch enabled during the pulse in a probe before commit 0d4bf51. Monte Carlo probes of 50 draws a vector at tt and ss and k = 1 and 0.47 missed in 0 to 14 draws (before commit ab4d815).
-- **Latch enabled as EV falls.** Enabled by CLKD, as EV falls, the latch saw the full levels at its enable, but EV's fall pulls the plates down while the latch decides and takes about 13 mV of each side's margin. The budget's in-cell bisection gives effective margins of 18.0 and -11.7 mV at k = 1, against 31.6 and -23.7 mV at the enable (``make ca-budget`` before commit {{COMMIT}}).
+- **Latch enabled as EV falls.** Enabled by CLKD, as EV falls, the latch saw the full levels at its enable, but EV's fall pulls the plates down while the latch decides and takes about 13 mV of each side's margin. The budget's in-cell bisection gives effective margins of 18.0 and -11.7 mV at k = 1, against 31.6 and -23.7 mV at the enable (``make ca-budget`` before commit 8e586f6).
 - **Drawn.** EV stays high for two more delays after the latch is enabled, the half combs are split to centre the margins, and the latch is three times wider. The wider latch costs no area in the estimate, because the busier half of the row is the NMOS of the branches.
 
 We choose the last design and draw it. It covers the required range with wide room at both ends and at both corners, because the threshold is a level on a node of the same capacitors, and it has the largest margin against mismatch of the designs tried.
@@ -350,12 +350,12 @@ We choose the last design and draw it. It covers the required range with wide ro
 The ratio argument of Equation 9
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision of the paper's circuit. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners (``make ca-scale`` before commit {{COMMIT}}), because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. The drawn design decides correctly from k = 0.05 or less to 4.0 or more at both corners in the same run. Its margin against mismatch still moves with k, from 3.45 sigma at k = 1 to 3.37 at 0.47, because the latch's input gate, which does not scale with the comb, takes a larger share of CL as the comb shrinks.
+The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision of the paper's circuit. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners (``make ca-scale`` before commit 8e586f6), because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. The drawn design decides correctly from k = 0.05 or less to 4.0 or more at both corners in the same run. Its margin against mismatch still moves with k, from 3.45 sigma at k = 1 to 3.37 at 0.47, because the latch's input gate, which does not scale with the comb, takes a larger share of CL as the comb shrinks.
 
 Minimum frequency
 -----------------
 
-The minimum frequency is the paper's Equation 38 (Section 4.6), with the three numbers simulated at each corner and at k = 1 and 0.47 (``make ca-fmin``, report "Minimum frequency of UNSTAK_NAND8_CA_X1", before commit {{COMMIT}}). The step is V(CL) as CLKD rises, which enables the latch, with all inputs high less that with H low. C_L is the charge of a current pulse into CL over its rise 1 ns later, and I_leak is the current that holds CL at its eight-input level after the pulse.
+The minimum frequency is the paper's Equation 38 (Section 4.6), with the three numbers simulated at each corner and at k = 1 and 0.47 (``make ca-fmin``, report "Minimum frequency of UNSTAK_NAND8_CA_X1", before commit 8e586f6). The step is V(CL) as CLKD rises, which enables the latch, with all inputs high less that with H low. C_L is the charge of a current pulse into CL over its rise 1 ns later, and I_leak is the current that holds CL at its eight-input level after the pulse.
 
 .. list-table:: Equation 38, ``make ca-fmin``
    :header-rows: 1
