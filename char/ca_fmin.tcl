@@ -43,8 +43,8 @@ proc cafmin::charge {} {
     expr {$inject * ($width + 1e-12)}
 }
 
-# The levels are read as CLKD rises through 50%, which ends the pulse and
-# enables the latch. The latch's tail switches on an inverter delay later and
+# The levels are read as CLKD rises through 50%, which enables the latch
+# while EV is still high. The latch's tail switches on an inverter delay later and
 # kicks CL through the gate of its input transistor, before EV has fallen to
 # 50%, so EV's own fall is measured only to show the kick in the report.
 proc cafmin::reading_before_enable {reading enable} {
@@ -189,8 +189,8 @@ proc cafmin::report_text {measured} {
         and 0.47, its field value at typical line width. The cell runs as drawn, with its clocked latch\
         comparing CL with CR. The window bench takes f_min at k = 1."
     lappend out ""
-    lappend out "- The step is V(CL) at the end of the cell's own evaluate pulse, all inputs high, less the same with\
-        H low. V(CL) is read as CLKD rises through 50% of vdd, which ends the pulse and enables the latch."
+    lappend out "- The step is V(CL) at the latch's enable, all inputs high, less the same with H low. V(CL) is read as\
+        CLKD rises through 50% of vdd, which enables the latch while EV is still high."
     lappend out "- C_L is the charge of a current pulse of [format %.0f [expr {[charge] * 1e18}]] aC into CL after\
         the evaluate pulse, over the rise of V(CL) [format %.0f [expr {$settle * 1e9}]] ns later, taken\
         against the same run without the current pulse."

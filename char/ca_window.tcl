@@ -260,7 +260,7 @@ proc cawindow::margins {window pulse} {
 # LONG CLK HIGH
 
 # Worst output level over the whole CLK high time. Y only reads 0 once the
-# latch, enabled as the pulse ends, has decided, so with all inputs high it
+# latch, enabled by CLKD, has decided, so with all inputs high it
 # is judged from the time it first reads 0, which is returned from CLK
 # rising, or an empty string with no level if it never does. The rest of
 # that fall is not a rise, so the highest level is taken from where Y stops
@@ -495,7 +495,7 @@ proc cawindow::report_text {results version} {
     lappend out "The cell is then held with CLK high for half a period at f_min (maximum step [ns $holdStep] ns).\
         Y reads 0 below [expr {round($low * 100)}]% of vdd and 1 above [expr {round($high * 100)}]%. With\
         one input low, Y must read 1 from CLK rising to CLK falling. With all inputs high, Y only falls once\
-        the latch has decided after the pulse, so it must read 0 from the end of that fall to CLK falling.\
+        the latch has decided after its enable, so it must read 0 from the end of that fall to CLK falling.\
         The time at which it first reads 0 is given from CLK rising."
     lappend out ""
     lappend out "| Corner | Window (ns) | Upper edge set by | Pulse (ns) | Enable (ns) | Pulse / lower edge | Upper edge / pulse | Chain reset (ns) | CLK high held (us) | Y reads 0 after (ns) | Worst Y, all high (V) | Worst Y, one low (V) |"

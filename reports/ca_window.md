@@ -6,7 +6,7 @@ The schematic netlist is simulated at each sign-off corner with ideal capacitors
 
 The window comes from the accumulation core under plain CLK gating (EV on CLK, RST on its complement, and CLKD held low so that the latch stays in reset), with a CLK high time of 40.000 ns and a maximum step of 20 ps. It is read from V(CL) - V(CR). Its lower edge is the least CLK high time from which all inputs high keep CL above CR, and its upper edge the greatest at which every vector with one input low still has CL below CR. A vector that never brings CL above CR leaves the window open at the end of its run. The pulse is the cell's own EV at 50% of vdd, in the same runs. The enable is the time from CLK rising to CLKD rising, when the latch is enabled while EV is still high, and the chain reset is the time from CLK falling to CLKD falling at the end of the first evaluation.
 
-The cell is then held with CLK high for half a period at f_min (maximum step 50.000 ns). Y reads 0 below 10% of vdd and 1 above 90%. With one input low, Y must read 1 from CLK rising to CLK falling. With all inputs high, Y only falls once the latch has decided after the pulse, so it must read 0 from the end of that fall to CLK falling. The time at which it first reads 0 is given from CLK rising.
+The cell is then held with CLK high for half a period at f_min (maximum step 50.000 ns). Y reads 0 below 10% of vdd and 1 above 90%. With one input low, Y must read 1 from CLK rising to CLK falling. With all inputs high, Y only falls once the latch has decided after its enable, so it must read 0 from the end of that fall to CLK falling. The time at which it first reads 0 is given from CLK rising.
 
 | Corner | Window (ns) | Upper edge set by | Pulse (ns) | Enable (ns) | Pulse / lower edge | Upper edge / pulse | Chain reset (ns) | CLK high held (us) | Y reads 0 after (ns) | Worst Y, all high (V) | Worst Y, one low (V) |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
