@@ -51,9 +51,9 @@ namespace eval cabudget {
 
     # latch offset
     variable latchSpan 0.08 ;# V either side of zero
-    variable latchBisections 14
+    variable latchBisections 12
     variable latchStart 0.2e-9
-    variable latchRead 3e-9 ;# s from the enable to the read of Y
+    variable latchRead 2e-9 ;# s from the enable to the read of Y
     variable latchStep 10e-12
 
     # whole cell and Monte Carlo

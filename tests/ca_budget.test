@@ -345,7 +345,7 @@ test ca_budget-6.5 {a hand sigma of zero fails} -body {
 
 # OFFSET BISECTION
 
-# 14 halvings of +-80 mV leave steps of 9.77 uV; an offset within two steps
+# 12 halvings of +-80 mV leave steps of 39.06 uV; an offset within two steps
 # of either end fails.
 
 test ca_budget-7.1 {the forced latch is bisected with alter, Y falling as CL rises} -body {
@@ -353,7 +353,7 @@ test ca_budget-7.1 {the forced latch is bisected with alter, Y falling as CL ris
     list [lindex $lines 0] [lindex $lines 2] [lsearch -inline -glob $lines {alter *}] \
         [lsearch -inline -glob $lines {tran *}] [lrange $lines 9 11] [lindex $lines end] \
         [llength [lsearch -all -exact $lines reset]]
-} -result {{set offset_low = -0.08} {repeat 14} {alter vdiff dc = $offset_middle} {tran 1e-11 3.2e-09 0 1e-11} {{set offset_high = "$offset_middle"} else {set offset_low = "$offset_middle"}} {print offset} 0}
+} -result {{set offset_low = -0.08} {repeat 12} {alter vdiff dc = $offset_middle} {tran 1e-11 3.2e-09 0 1e-11} {{set offset_high = "$offset_middle"} else {set offset_low = "$offset_middle"}} {print offset} 0}
 
 test ca_budget-7.2 {the cell is bisected by parameter, Y rising as the offset rises} -body {
     set lines [cabudget::cell_offset_lines 2e-9 1.2]
@@ -363,12 +363,12 @@ test ca_budget-7.2 {the cell is bisected by parameter, Y rising as the offset ri
 } -result {{{alterparam cycles=1} {alterparam held=0} {echo cell case all_high}} {{alterparam in_cl_vt = $offset_middle} {alterparam in_cl_vt = $offset_middle}} 2 {{tran 2e-10 6.18e-09 0 2e-10} {tran 2e-10 1.238e-08 0 2e-10}} {{set offset_low = "$offset_middle"} {set offset_low = "$offset_middle"}}}
 
 test ca_budget-7.3 {an offset at the end of the bracket fails} -body {
-    cabudget::check_offset 0.079985
-} -returnCodes error -result {latch offset 79.98 mV lies at the end of the bracket of +-80.00 mV: the latch did not change its decision}
+    cabudget::check_offset 0.07993
+} -returnCodes error -result {latch offset 79.93 mV lies at the end of the bracket of +-80.00 mV: the latch did not change its decision}
 
 test ca_budget-7.4 {an offset just inside the bracket passes} -body {
-    cabudget::check_offset -0.07997
-} -result -0.07997
+    cabudget::check_offset -0.07991
+} -result -0.07991
 
 test ca_budget-7.5 {a latch log stuck at the end of its bracket fails} -body {
     set results [ngspice::parse_log latch [caBudgetTest::read_case ca_budget_latch_stuck.txt]]

@@ -6,8 +6,8 @@ UNSTAK_NAND8_CA_X1 compares the charge of its eight input branches on CL with th
 
 ## Findings
 
-- At k = 1.0 the Monte Carlo sigmas over the hand sigmas are CL - CR, all high 1.11, CL - CR, A low 1.12, latch offset 1.13, so the comparison is a pass. The margin is 3.45 sigma (one input low), for a predicted miss rate of 1.92e-03 per cell, or 0.1 in 60. The cell misses in 0 of 60 Monte Carlo samples.
-- At k = 0.47 the Monte Carlo sigmas over the hand sigmas are CL - CR, all high 1.21, CL - CR, A low 1.21, latch offset 1.19, so the comparison is a pass. The margin is 3.37 sigma (all inputs high), for a predicted miss rate of 5.49e-04 per cell, or 0.0 in 60. The cell misses in 0 of 60 Monte Carlo samples.
+- At k = 1.0 the Monte Carlo sigmas over the hand sigmas are CL - CR, all high 1.11, CL - CR, A low 1.12, latch offset 1.13, so the comparison is a pass. The margin is 3.45 sigma (one input low), for a predicted miss rate of 1.93e-03 per cell, or 0.1 in 60. The cell misses in 0 of 60 Monte Carlo samples.
+- At k = 0.47 the Monte Carlo sigmas over the hand sigmas are CL - CR, all high 1.21, CL - CR, A low 1.21, latch offset 1.19, so the comparison is a pass. The margin is 3.38 sigma (all inputs high), for a predicted miss rate of 5.36e-04 per cell, or 0.0 in 60. The cell misses in 0 of 60 Monte Carlo samples.
 - Point 1 (scale 0.5, 136.3 um2) is the first, in order of area, to reach 2.0 sigma at every comb scale at typ_1p20V_25C.
 
 ## Devices as drawn
@@ -35,12 +35,12 @@ Sizes are read from the schematic netlist by device name. The comb Ccomb is an i
 
 ## Nominal levels and effective margins at typ_1p20V_25C
 
-The levels come from benches/ca_levels.sp. Two cores get an ideal evaluate pulse, and their latches are enabled while it is high, as early after its start as the cell's own earliest enable (enable_shortest in build/ca_window, from CLK rising to CLKD rising). CL and CR are read at the 50% point of that edge, with all inputs high (d8 = CL - CR) and with input A low (d7). The plate is that of branch A with all inputs high. The latch offset is the CL - CR at which a latch with CL and CR forced by ideal sources, CR at the all-high level, changes its decision 3.0 ns after its enable. It is bisected 14 times from +-80.00 mV in one session, without reset, so that a Monte Carlo sample keeps its draw. The effective margins e8 and e7 are the offsets in series with the gate of Xin_cl at which the whole cell changes its decision: CLK low for 1.2 ns, then high for the enable time and 3.0 ns more, all inputs high in one cycle, and A low in the second of two cycles, low through the first. They differ from d8 and d7 because the latch's own enable, and then the fall of EV, move CL and CR while it decides. Every deck sets chgtol to 1e-18 C, because ngspice's default of 1e-14 C lies far above the coupling charges here.
+The levels come from benches/ca_levels.sp. Two cores get an ideal evaluate pulse, and their latches are enabled while it is high, as early after its start as the cell's own earliest enable (enable_shortest in build/ca_window, from CLK rising to CLKD rising). CL and CR are read at the 50% point of that edge, with all inputs high (d8 = CL - CR) and with input A low (d7). The plate is that of branch A with all inputs high. The latch offset is the CL - CR at which a latch with CL and CR forced by ideal sources, CR at the all-high level, changes its decision 2.0 ns after its enable. It is bisected 12 times from +-80.00 mV in one session, without reset, so that a Monte Carlo sample keeps its draw. The effective margins e8 and e7 are the offsets in series with the gate of Xin_cl at which the whole cell changes its decision: CLK low for 1.2 ns, then high for the enable time and 3.0 ns more, all inputs high in one cycle, and A low in the second of two cycles, low through the first. They differ from d8 and d7 because the latch's own enable, and then the fall of EV, move CL and CR while it decides. Every deck sets chgtol to 1e-18 C, because ngspice's default of 1e-14 C lies far above the coupling charges here.
 
 | k | Enable (ns) | CL, all high (V) | CR (V) | d8 (mV) | d7 (mV) | Plate (V) | Latch offset (mV) | e8 (mV) | e7 (mV) |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 1.0 | 2.346 | 0.5179 | 0.4978 | 20.09 | -28.74 | 0.7792 | 0.00 | 20.55 | -19.05 |
-| 0.47 | 2.346 | 0.3657 | 0.3489 | 16.85 | -27.66 | 0.7811 | 0.00 | 18.52 | -21.88 |
+| 1.0 | 2.346 | 0.5179 | 0.4978 | 20.09 | -28.74 | 0.7792 | 0.02 | 20.57 | -19.04 |
+| 0.47 | 2.346 | 0.3657 | 0.3489 | 16.85 | -27.66 | 0.7811 | 0.02 | 18.54 | -21.89 |
 
 ## Hand budget at typ_1p20V_25C
 
@@ -63,22 +63,22 @@ Each sensitivity is simulated on a copy of the netlist with a 10.00 mV source in
 | Term | Device sigma | Offset per unit | Sigma (mV) |
 | --- | ---: | ---: | ---: |
 | Xin_cl threshold | 2.49 mV | 1.0000 | 2.49 |
-| Xin_cl beta | 0.37% | 0.0723 | 0.27 |
-| Xin_cr threshold | 2.49 mV | -1.0010 | 2.49 |
-| Xin_cr beta | 0.37% | -0.0732 | 0.27 |
-| Xcross_pl threshold | 4.55 mV | 0.2168 | 0.99 |
-| Xcross_pl beta | 0.68% | -0.0215 | 0.15 |
-| Xcross_pr threshold | 4.55 mV | -0.2197 | 1.00 |
-| Xcross_pr beta | 0.68% | 0.0205 | 0.14 |
-| Xcross_nl threshold | 11.40 mV | 0.1260 | 1.44 |
-| Xcross_nl beta | 1.46% | -0.0059 | 0.09 |
-| Xcross_nr threshold | 11.40 mV | -0.1270 | 1.45 |
-| Xcross_nr beta | 1.46% | 0.0049 | 0.07 |
+| Xin_cl beta | 0.37% | 0.0703 | 0.26 |
+| Xin_cr threshold | 2.49 mV | -1.0000 | 2.49 |
+| Xin_cr beta | 0.37% | -0.0742 | 0.28 |
+| Xcross_pl threshold | 4.55 mV | 0.2148 | 0.98 |
+| Xcross_pl beta | 0.68% | -0.0234 | 0.16 |
+| Xcross_pr threshold | 4.55 mV | -0.2227 | 1.01 |
+| Xcross_pr beta | 0.68% | 0.0195 | 0.13 |
+| Xcross_nl threshold | 11.40 mV | 0.1250 | 1.43 |
+| Xcross_nl beta | 1.46% | -0.0078 | 0.11 |
+| Xcross_nr threshold | 11.40 mV | -0.1289 | 1.47 |
+| Xcross_nr beta | 1.46% | 0.0039 | 0.06 |
 | latch offset | | | 4.33 |
 
 | e8 (mV) | e7 (mV) | m8 (sigma) | m7 (sigma) | Margin (sigma) | Set by | Predicted miss rate per cell |
 | ---: | ---: | ---: | ---: | ---: | --- | ---: |
-| 20.55 | -19.05 | 3.72 | 3.45 | 3.45 | one input low | 1.92e-03 |
+| 20.57 | -19.04 | 3.72 | 3.45 | 3.45 | one input low | 1.93e-03 |
 
 ### k = 0.47
 
@@ -99,20 +99,20 @@ Each sensitivity is simulated on a copy of the netlist with a 10.00 mV source in
 | Xin_cl threshold | 2.49 mV | 1.0000 | 2.49 |
 | Xin_cl beta | 0.37% | 0.0859 | 0.32 |
 | Xin_cr threshold | 2.49 mV | -1.0000 | 2.49 |
-| Xin_cr beta | 0.37% | -0.0869 | 0.32 |
-| Xcross_pl threshold | 4.55 mV | 0.4004 | 1.82 |
-| Xcross_pl beta | 0.68% | -0.0215 | 0.15 |
-| Xcross_pr threshold | 4.55 mV | -0.4072 | 1.85 |
-| Xcross_pr beta | 0.68% | 0.0205 | 0.14 |
-| Xcross_nl threshold | 11.40 mV | 0.1357 | 1.55 |
-| Xcross_nl beta | 1.46% | -0.0049 | 0.07 |
+| Xin_cr beta | 0.37% | -0.0898 | 0.34 |
+| Xcross_pl threshold | 4.55 mV | 0.3984 | 1.81 |
+| Xcross_pl beta | 0.68% | -0.0234 | 0.16 |
+| Xcross_pr threshold | 4.55 mV | -0.4102 | 1.87 |
+| Xcross_pr beta | 0.68% | 0.0195 | 0.13 |
+| Xcross_nl threshold | 11.40 mV | 0.1328 | 1.51 |
+| Xcross_nl beta | 1.46% | -0.0078 | 0.11 |
 | Xcross_nr threshold | 11.40 mV | -0.1367 | 1.56 |
 | Xcross_nr beta | 1.46% | 0.0039 | 0.06 |
 | latch offset | | | 4.92 |
 
 | e8 (mV) | e7 (mV) | m8 (sigma) | m7 (sigma) | Margin (sigma) | Set by | Predicted miss rate per cell |
 | ---: | ---: | ---: | ---: | ---: | --- | ---: |
-| 18.52 | -21.88 | 3.37 | 4.00 | 3.37 | all inputs high | 5.49e-04 |
+| 18.54 | -21.89 | 3.38 | 4.01 | 3.38 | all inputs high | 5.36e-04 |
 
 The margins are m8 = e8 / sqrt(sigma_d8^2 + sigma_offset^2) and m7 = -e7 / sqrt(sigma_d7^2 + sigma_offset^2). The miss rate is the probability that all inputs high read 1 or that any of the 8 one-low vectors reads 0, integrated over the latch offset, which all vectors share; given the offset, the vectors are taken as independent, which overstates their union slightly because they share branches.
 
@@ -124,17 +124,17 @@ benches/ca_mc.sp runs with mos_tt_mismatch and one thread, 60 samples per comb s
 | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |
 | 1.0 | CL - CR, all high | 20.09 | 19.62 | 3.44 | 3.82 | 1.11 | PASS |
 | 1.0 | CL - CR, A low | -28.74 | -29.10 | 3.41 | 3.82 | 1.12 | PASS |
-| 1.0 | latch offset | 0.00 | 0.16 | 4.33 | 4.90 | 1.13 | PASS |
+| 1.0 | latch offset | 0.02 | 0.16 | 4.33 | 4.90 | 1.13 | PASS |
 | 0.47 | CL - CR, all high | 16.85 | 16.51 | 2.44 | 2.96 | 1.21 | PASS |
 | 0.47 | CL - CR, A low | -27.66 | -27.79 | 2.39 | 2.90 | 1.21 | PASS |
-| 0.47 | latch offset | 0.00 | 0.17 | 4.92 | 5.83 | 1.19 | PASS |
+| 0.47 | latch offset | 0.02 | 0.17 | 4.92 | 5.84 | 1.19 | PASS |
 
 Each ratio of Monte Carlo to hand sigma must lie between 0.7 and 1.4, so that a factor of 2 either way fails. With 60 samples a sigma is known to about 9%.
 
 | k | Predicted miss rate | Expected misses in 60 | Monte Carlo misses | Failing samples |
 | ---: | ---: | ---: | ---: | --- |
-| 1.0 | 1.92e-03 | 0.1 | 0 | none |
-| 0.47 | 5.49e-04 | 0.0 | 0 | none |
+| 1.0 | 1.93e-03 | 0.1 | 0 | none |
+| 0.47 | 5.36e-04 | 0.0 | 0 | none |
 
 ## Sizing sweep at typ_1p20V_25C
 
@@ -142,10 +142,10 @@ The latch's input pair and both cross-coupled pairs are scaled in width together
 
 | Point | Scale | Xin_cl W (um) | Xcross_pl W (um) | Xcross_nl W (um) | Row (um2) | Combs (um2) | Area (um2) | Margin, k = 1.0 (sigma) | Predicted yield, k = 1.0 | Margin, k = 0.47 (sigma) | Predicted yield, k = 0.47 | Cell |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| 1 | 0.5 | 1.5 | 0.9 | 0.45 | 117.9 | 18.4 | 136.3 | 2.75 | 98.34% | 2.93 | 99.75% | reads every vector |
-| 2 | 1 | 3 | 1.8 | 0.9 | 117.9 | 18.4 | 136.3 | 3.45 | 99.81% | 3.37 | 99.95% | reads every vector |
+| 1 | 0.5 | 1.5 | 0.9 | 0.45 | 117.9 | 18.4 | 136.3 | 2.75 | 98.32% | 2.93 | 99.75% | reads every vector |
+| 2 | 1 | 3 | 1.8 | 0.9 | 117.9 | 18.4 | 136.3 | 3.45 | 99.81% | 3.38 | 99.95% | reads every vector |
 | 3 | 1.5 | 4.5 | 2.7 | 1.35 | 119.8 | 18.4 | 138.1 | 3.90 | 99.96% | 3.41 | 99.95% | reads every vector |
-| 4 | 2 | 6 | 3.6 | 1.8 | 119.8 | 18.4 | 138.1 | 4.11 | 99.98% | 3.24 | 99.89% | reads every vector |
+| 4 | 2 | 6 | 3.6 | 1.8 | 119.8 | 18.4 | 138.1 | 4.11 | 99.99% | 3.24 | 99.89% | reads every vector |
 
 Point 1 is the first, in order of area, to reach a margin of 2.0 sigma at every comb scale with a passing whole-cell check.
 
