@@ -189,7 +189,7 @@ The extracted value is 2.89 times the parallel-plate hand value, so the comparis
 Sizing from the mismatch budget
 -------------------------------
 
-The spread budget (``make ca-budget``, report "Mismatch budget and pre-layout sizing of UNSTAK_NAND8_CA_X1", before commit 8e586f6) reads the kit's mismatch parameters from the installed model files at run time and works at typ_1p20V_25C, at k = 1 and at k = 0.47, the field value of the comb at typical line width.
+The spread budget (``make ca-budget``, report "Mismatch budget and pre-layout sizing of UNSTAK_NAND8_CA_X1", before commit 291f24e) reads the kit's mismatch parameters from the installed model files at run time and works at typ_1p20V_25C, at k = 1 and at k = 0.47, the field value of the comb at typical line width.
 
 - The branch devices set the spread of CL - CR at the latch's enable. A 10 mV source in series with the gate of the switch or the follower of one branch on CL, one full replica branch on CR, and each half branch gives its sensitivity, and each term counts once per branch that it stands for.
 - The latch sets an input offset. It is bisected on a copy of the latch whose CL and CR are forced by ideal sources, with a 10 mV gate step or a 1% change of m on each of the six devices of the input and cross-coupled pairs in turn.
@@ -231,12 +231,12 @@ The spread budget (``make ca-budget``, report "Mismatch budget and pre-layout si
    * - sigma of the latch offset
      - 0.47
      - 4.92 mV
-     - 5.83 mV
+     - 5.84 mV
      - 1.19
 
 Every ratio lies inside 0.7 to 1.4, the limits that catch a factor of 2 (own test ca-design-3.1). The Monte Carlo sigmas lie 11 to 21% above the hand ones, which is about what the dw and dl mismatch and the devices that the budget leaves out would add. The Monte Carlo uses the kit's mos_tt_mismatch section, fixed seeds and one thread.
 
-At k = 1 the effective margins are 20.55 and -19.05 mV, against CL - CR of 20.09 and -28.74 mV at the enable, and the latch's input offset (4.33 mV) and the spread of CL - CR (3.41 mV) give a margin of 3.45 sigma, set by the one-low vectors. At k = 0.47 they are 18.52 and -21.88 mV, and the margin is 3.37 sigma, set by all inputs high. The predicted miss rates are 0.19% and 0.055% of cells, and the whole cell read every vector correctly in all 60 Monte Carlo samples at both values of k (0.1 and 0.03 misses expected). The input pair gives most of the latch's offset, 2.5 mV for each device, and the followers most of the spread of CL - CR.
+At k = 1 the effective margins are 20.57 and -19.04 mV, against CL - CR of 20.09 and -28.74 mV at the enable, and the latch's input offset (4.33 mV) and the spread of CL - CR (3.41 mV) give a margin of 3.45 sigma, set by the one-low vectors. At k = 0.47 they are 18.54 and -21.89 mV, and the margin is 3.38 sigma, set by all inputs high. The predicted miss rates are 0.19% and 0.054% of cells, and the whole cell read every vector correctly in all 60 Monte Carlo samples at both values of k (0.1 and 0.03 misses expected). The input pair gives most of the latch's offset, 2.5 mV for each device, and the followers most of the spread of CL - CR.
 
 The sweep scales the widths of the latch's input pair and both cross-coupled pairs together, and estimates the cell area from the row and the combs at Magic's density.
 
@@ -254,12 +254,12 @@ The sweep scales the widths of the latch's input pair and both cross-coupled pai
      - 136.3
      - 2.75
      - 2.93
-     - 98.34%
+     - 98.32%
    * - 1 (drawn)
      - 3
      - 136.3
      - 3.45
-     - 3.37
+     - 3.38
      - 99.81%
    * - 1.5
      - 4.5
@@ -272,9 +272,9 @@ The sweep scales the widths of the latch's input pair and both cross-coupled pai
      - 138.1
      - 4.11
      - 3.24
-     - 99.98%
+     - 99.99%
 
-Every point passes 2 sigma at both values of k. A wider latch adds margin at k = 1, but at k = 0.47 the margin peaks near scale 1.5 and then falls, because the input pair's gate takes a larger share of CL as the comb shrinks and the step on CL falls with it. We drew scale 1. It has the same estimated area as scale 0.5, because the busier half of the row is the NMOS of the branches, and its worst margin over k is within 0.04 sigma of scale 1.5's for 1.8 um2 less. The cell comes to about 136.3 um2 on this estimate (117.9 um2 of row and 18.4 um2 of combs), 3.3 times UNSTAK_NAND8_STK_X1 (41.73 um2) and 4.4 times the kit composite (30.84 um2). The layout will give the true area.
+Every point passes 2 sigma at both values of k. A wider latch adds margin at k = 1, but at k = 0.47 the margin peaks near scale 1.5 and then falls, because the input pair's gate takes a larger share of CL as the comb shrinks and the step on CL falls with it. We drew scale 1. It has the same estimated area as scale 0.5, because the busier half of the row is the NMOS of the branches, and its worst margin over k is within 0.03 sigma of scale 1.5's for 1.8 um2 less. The cell comes to about 136.3 um2 on this estimate (117.9 um2 of row and 18.4 um2 of combs), 3.3 times UNSTAK_NAND8_STK_X1 (41.73 um2) and 4.4 times the kit composite (30.84 um2). The layout will give the true area.
 
 Comb scale
 ----------
@@ -332,10 +332,10 @@ Designs tried
    * - matched replica, latch enabled while EV is high, input pair PMOS 3/0.26, half combs 0.6 and 0.3 fF (drawn)
      - 0.05 or less to 4.0 or more
      - 0.05 or less to 4.0 or more
-     - 3.45 at k = 1, 3.37 at 0.47
+     - 3.45 at k = 1, 3.38 at 0.47
      - 136.3
 
-The k ranges of the first and the drawn design come from ``make ca-scale`` before commit 8e586f6, and those of the three replica designs from the same bench with all designs in the CI run of commit e09e007. The two designs on the sense inverter that found no range were run as probes of the cell with its own pulse at tt, before commit 3f3f32e, with k from 0.38 to 1.3. The margin of the first design is its mismatch budget at the drawn point, and those of the last two come from ``make ca-budget``, the second last before commit 8e586f6 with its own half combs of 0.45 fF each.
+The k ranges of the first and the drawn design come from ``make ca-scale`` before commit 8e586f6, and those of the three replica designs from the same bench with all designs in the CI run of commit e09e007. The two designs on the sense inverter that found no range were run as probes of the cell with its own pulse at tt, before commit 3f3f32e, with k from 0.38 to 1.3. The margin of the first design is its mismatch budget at the drawn point, and those of the last two come from ``make ca-budget``, the second last before commit 8e586f6 with its own half combs of 0.45 fF each, and the last before commit 291f24e.
 
 - **Load comb.** With CL loaded by a comb of the same geometry to VSS, the step would depend only on comb ratios if the comb dominated CL's device capacitance. The levels at the peak of CL came to 0.291 V with all inputs high and 0.258 V with one low at k = 1, and neither of two sense inverters (N 2/0.13 with P 0.15/0.5, N 2/0.26 with P 0.15/1) switched between them. Fitting charge sharing to the large-comb probe below gives about 5.3 fF of device capacitance on CL. By charge sharing, the level of all inputs high at k = 0.38 only rises above that of one input low at k = 1 when the comb on CL exceeds about ten times that (about 55 fF), whatever share of it goes to VSS, and the step shrinks with every fF that goes there.
 - **Large combs.** With 11 fF per branch, CL peaked at 0.645 V with all inputs high at k = 0.38, under the 0.701 V of one input low at k = 1, so no fixed threshold serves the range. The plates also charge less completely within the pulse as the comb grows, which adds a dependence on k of its own.
@@ -350,7 +350,7 @@ We choose the last design and draw it. It covers the required range with wide ro
 The ratio argument of Equation 9
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision of the paper's circuit. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners (``make ca-scale`` before commit 8e586f6), because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. The drawn design decides correctly from k = 0.05 or less to 4.0 or more at both corners in the same run. Its margin against mismatch still moves with k, from 3.45 sigma at k = 1 to 3.37 at 0.47, because the latch's input gate, which does not scale with the comb, takes a larger share of CL as the comb shrinks.
+The paper argues that the step on CL depends only on capacitance ratios (Section 3, its comment on Equation 9). On SG13G2 that holds for the step, not for the decision of the paper's circuit. The cell as first sized decides correctly only from k 0.859 to 1.056 at both corners (``make ca-scale`` before commit 8e586f6), because CL's load is mostly the sense inverter's gate and the junctions, which do not scale with the comb, and the inverter's threshold is fixed by its devices. A change of k moves the level on CL by tens of mV against a step of 48 mV, so the decision moves with the comb's absolute value. The replica sense point restores the argument, because the threshold is then a level on a node of the same capacitors. The drawn design decides correctly from k = 0.05 or less to 4.0 or more at both corners in the same run. Its margin against mismatch still moves with k, from 3.45 sigma at k = 1 to 3.38 at 0.47 (``make ca-budget`` before commit 291f24e), because the latch's input gate, which does not scale with the comb, takes a larger share of CL as the comb shrinks.
 
 Minimum frequency
 -----------------
