@@ -1078,6 +1078,7 @@ proc cabudget::context {} {
     dict create text $text sizes $sizes pulses $pulses
 }
 
+# Jobs run side by side, so each writes a copy of its own name.
 proc cabudget::netlist_copy {name text} {
     variable run
     set path [file join $run netlists $name.spice]
@@ -1101,15 +1102,15 @@ proc cabudget::design_budget {folder path corner tp k} {
         failing [failing_vectors $cell $vdd] version $version
 }
 
-proc cabudget::steps_netlist {} {
+proc cabudget::steps_netlist {name} {
     set context [context]
-    netlist_copy steps [step_copy [cascale::scaled_netlist [dict get $context text]]]
+    netlist_copy $name [step_copy [cascale::scaled_netlist [dict get $context text]]]
 }
 
 proc cabudget::drawn_job {corner k} {
     variable run
     set context [context]
-    set path [steps_netlist]
+    set path [steps_netlist drawn_${corner}_$k]
     design_budget [file join $run drawn_${corner}_$k] $path $corner [dict get $context pulses $corner] $k
 }
 
@@ -1120,7 +1121,7 @@ proc cabudget::mc_job {k part} {
     variable sessions
     variable seed
     set context [context]
-    set path [netlist_copy mc [cascale::scaled_netlist [dict get $context text]]]
+    set path [netlist_copy mc_${k}_$part [cascale::scaled_netlist [dict get $context text]]]
     set vcm [dict get [read_result drawn_${corner}_$k] vcm]
     set count [expr {$samples / $sessions}]
     set first [expr {($part - 1) * $count + 1}]
@@ -1133,7 +1134,7 @@ proc cabudget::mc_nominal_job {k} {
     variable run
     variable corner
     set context [context]
-    set path [netlist_copy mc [cascale::scaled_netlist [dict get $context text]]]
+    set path [netlist_copy mc_nominal_$k [cascale::scaled_netlist [dict get $context text]]]
     set vcm [dict get [read_result drawn_${corner}_$k] vcm]
     lassign [mc_session [file join $run mc_nominal_$k] $path [dict get $context pulses $corner] $vcm $k \
         1 1 1 0] results
