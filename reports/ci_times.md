@@ -186,3 +186,25 @@ The runs below were made on 2026-12-20 from fresh clones, with an empty HOME, on
 Each ended with `556 passed, 0 failed` (two listed misses, ca-design-2.2 and ca-scale-5.1) and `SIGNOFF OPEN`, and left the clone as committed. Scratch ngspice probes of the accumulation candidates ran beside the first two, so they are slower than the machine alone. The third had one Monte Carlo probe beside it for its first 12 minutes.
 
 `ca-scale` runs one ngspice session per design and corner, each a bisection of both edges of k through every deciding vector. One session of the schematic at typ_1p20V_25C took 198 s on one core when run alone in the work tree before commit 3f3f32e. With four designs the stage adds about 30 core-minutes, which would bring the 2-core estimate to about 62 minutes, over the specification's 60. The build therefore now runs only the schematic and the chosen design, about 15 core-minutes, and the set-aside designs run on request. Scaled from the estimate of 47 minutes by 15 core-minutes over two cores, the 2-core run would take about 55 minutes, which is an estimate and not a run.
+
+## Accumulation cell with a replica and a clocked latch
+
+The run below was made on 2026-12-21 from a fresh clone of commit 8ca06ec, with an empty HOME, on the same 8-core machine.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `.ci/run` (`make -j8 test`) | 8 | 29 min 30 s |
+
+It ended with `589 passed, 0 failed` (one listed miss, ca-design-2.2) and `SIGNOFF OPEN`, exit 0, and left the clone as committed. The run of commit 7008c58 before it failed in `ca-budget`, because the budget's Monte Carlo jobs shared one netlist copy and read it while a neighbour wrote it. Commit 8ca06ec gives each job its own copy.
+
+The accumulation stages were run in the work tree before commit 291f24e with `make ca-budget`, which also ran both corners of the window bench one after the other.
+
+| Stage | Wall time | Core time |
+|---|---|---|
+| window bench, both corners | about 13 min | about 13 core-minutes |
+| spread budget, Monte Carlo and sweep (`char/ca_budget.tcl`, eight jobs at a time) | 651 s | about 3300 s, the sum of its jobs |
+| f_min bench, both corners at two comb scales (`tclsh char/ca_fmin.tcl`, alone) | 152 s | 118 s |
+
+The window bench now holds CLK high for half a period at f_min, which is 228 us at tt, in each of its 17 runs, and its typ_1p20V_25C corner takes most of its time on one core. The budget waits for the window results and starts once both corners are done, so the f_min bench, the window bench and the budget run one after another and set the length of the 8-core run. Inside the CI run the budget took 791 s. Its jobs are two design budgets of about 150 to 180 s, three sweep points of about 300 s and six Monte Carlo sessions of 20 samples of about 330 to 420 s.
+
+The 2-core run was not measured in this issue. From the last estimate of 55 minutes, with about 33 more core-minutes of budget, 10 of window and 2 of f_min over two cores, it would take about 78 minutes. That is an estimate and not a run. It is over the plan's 60 minutes, so the largest stage has to be cut when the Monte Carlo issue measures the 2-core run.
