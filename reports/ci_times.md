@@ -207,4 +207,4 @@ The accumulation stages were run in the work tree before commit 291f24e with `ma
 
 The window bench now holds CLK high for half a period at f_min, which is 228 us at tt, in each of its 17 runs, and its typ_1p20V_25C corner takes most of its time on one core. The budget waits for the window results and starts once both corners are done, so the f_min bench, the window bench and the budget run one after another and set the length of the 8-core run. Inside the CI run the budget took 791 s. Its jobs are two design budgets of about 150 to 180 s, three sweep points of about 300 s and six Monte Carlo sessions of 20 samples of about 330 to 420 s.
 
-The 2-core run was not measured in this issue. From the last estimate of 55 minutes, with about 33 more core-minutes of budget, 10 of window and 2 of f_min over two cores, it would take about 78 minutes. That is an estimate and not a run. It is over the plan's 60 minutes, so the largest stage has to be cut when the Monte Carlo issue measures the 2-core run.
+The 2-core run was not measured in this issue. From the last estimate of 55 minutes, with about 35 more core-minutes of budget (about 20 before), 9 of window and 2 of f_min over two cores, it would take about 78 minutes. That is an estimate and not a run. It is over the plan's 60 minutes, so the largest stage has to be cut when the Monte Carlo issue measures the 2-core run.
