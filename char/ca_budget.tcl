@@ -313,6 +313,17 @@ proc cabudget::corner_include {corner netlistPath {mismatch 0}} {
     return $text
 }
 
+# The next case starts from every step at zero; kcomb is set by each case.
+proc cabudget::step_restore {parameters} {
+    set lines {}
+    foreach name [dict keys $parameters] {
+        if {$name in [step_parameters]} {
+            lappend lines "alterparam $name=0"
+        }
+    }
+    return $lines
+}
+
 # LEVELS
 
 # cases is a list of labels and deck parameters, kcomb among them.
@@ -333,9 +344,7 @@ proc cabudget::levels_session {folder corner netlistPath tp cases} {
             "meas tran cr7 find v(xone.cr) at=$at" \
             "meas tran plate find v(xall.xbranch_a.plate) at=$at" \
             "destroy all"
-        foreach {name value} $parameters {
-            lappend lines "alterparam $name=0"
-        }
+        lappend lines {*}[step_restore $parameters]
     }
     lappend lines "echo levels end" quit
     set log [ngspice::run $folder [join $lines \n]\n [list corner.inc [corner_include $corner $netlistPath]]]
@@ -457,9 +466,7 @@ proc cabudget::latch_session {folder corner netlistPath vcm cases} {
         }
         lappend lines reset "echo latch case $label" \
             {*}[latch_lines [expr {$latchStart + $latchRead}] y $vdd]
-        foreach {name value} $parameters {
-            lappend lines "alterparam $name=0"
-        }
+        lappend lines {*}[step_restore $parameters]
     }
     lappend lines "echo latch end" quit
     set log [ngspice::run $folder [join $lines \n]\n [list corner.inc [corner_include $corner $netlistPath]]]

@@ -2,6 +2,7 @@ package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here ngspice.tcl]
 source [file join $here corners.tcl]
+source [file join $here netlist.tcl]
 source [file join $here ca_window.tcl]
 
 namespace eval cascale {
@@ -26,21 +27,7 @@ namespace eval cascale {
 # The netlist with every capacitor multiplied by the deck parameter kcomb.
 # Every capacitor of the cell's schematic is a comb.
 proc cascale::scaled_netlist {text} {
-    set count 0
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^(C\S*\s+\S+\s+\S+\s+)([0-9.]+(?:e-?[0-9]+)?)f(\s.*)?$} $line -> head value tail]} {
-            set line "$head{${value}f*kcomb}$tail"
-            incr count
-        } elseif {[regexp -nocase {^C} $line]} {
-            error "cannot scale capacitor line: $line"
-        }
-        lappend lines $line
-    }
-    if {!$count} {
-        error "no capacitor to scale in the netlist"
-    }
-    join $lines \n
+    netlist::map_capacitors $text {apply {value {return "{${value}f*kcomb}"}}}
 }
 
 # The netlist with each subcircuit of the replacement text put in place of

@@ -1,6 +1,7 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] corners.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval cawindow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -580,25 +581,12 @@ proc cawindow::scaled {factor} {
     if {![string is double -strict $factor] || $factor <= 0} {
         error "scale factor must be a positive number: $factor"
     }
-    set text [ngspice::read_file $netlist netlist]
-    set count 0
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^(C\S*\s+\S+\s+\S+\s+)([0-9.]+)f(\s.*)?$} $line -> head value tail]} {
-            set line "$head[format %.6g [expr {$value * $factor}]]f$tail"
-            incr count
-        } elseif {[regexp -nocase {^C} $line]} {
-            error "cannot scale capacitor line: $line"
-        }
-        lappend lines $line
-    }
-    if {$count == 0} {
-        error "no capacitor found in $netlist"
-    }
+    set text [netlist::map_capacitors [ngspice::read_file $netlist netlist] \
+        [list apply {{factor value} {format %.6gf [expr {$value * $factor}]}} $factor]]
     set folder [file join $run scaled_$factor]
     file mkdir $folder
     set copy [file join $folder [file tail $netlist]]
-    ngspice::write_file $copy [join $lines \n]
+    ngspice::write_file $copy $text
 
     set netlist $copy
     set run $folder

@@ -161,3 +161,26 @@ proc netlist::resize {text name size} {
     lset lines $index [join $fields]
     join $lines \n
 }
+
+# CAPACITORS
+
+# Every capacitor line with its value in fF, the value rewritten by command,
+# which takes the number and returns the new value's text. A capacitor line
+# without a value in fF fails, and so does a netlist without one.
+proc netlist::map_capacitors {text command} {
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(C\S*\s+\S+\s+\S+\s+)([0-9.]+(?:e-?[0-9]+)?)f(\s.*)?$} $line -> head value tail]} {
+            set line "$head[{*}$command $value]$tail"
+            incr count
+        } elseif {[regexp -nocase {^C} $line]} {
+            error "cannot scale capacitor line: $line"
+        }
+        lappend lines $line
+    }
+    if {!$count} {
+        error "no capacitor to scale in the netlist"
+    }
+    join $lines \n
+}

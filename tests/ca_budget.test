@@ -250,6 +250,10 @@ test ca_budget-3.14 {combs are summed through the subcircuits with their m} -bod
     format %.3g [cabudget::comb_total [caBudgetTest::core] core]
 } -result 3.6e-15
 
+test ca_budget-3.15 {after a case only its steps return to zero, not the comb scale} -body {
+    cabudget::step_restore {kcomb 0.47 in_cl_vt 0.01 cross_nr_beta 0.01}
+} -result {{alterparam in_cl_vt=0} {alterparam cross_nr_beta=0}}
+
 # SIGMA ARITHMETIC
 
 # m8 = 18 / sqrt(3.8461^2 + 7.0285^2) = 2.2466 and m7 = 12 /
