@@ -31,6 +31,12 @@ namespace eval unstak {
         metal2_area        0.144 \
         metal2_via1_enc    0.050 \
         metal2_via1_side_enc 0.005 \
+        via2_size          0.190 \
+        metal2_via2_enc    0.050 \
+        metal3_width       0.200 \
+        metal3_space       0.210 \
+        metal3_area        0.144 \
+        metal3_via2_enc    0.050 \
         nwell_pdiff_enc    0.310 \
         nwell_ndiff_space  0.310 \
         nfet_ptap_space    0.330 \

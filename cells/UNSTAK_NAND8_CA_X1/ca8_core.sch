@@ -171,7 +171,7 @@ lvs_ignore=open
 C {devices/lab_pin.sym} 600 -1450 3 0 {name=l106 sig_type=std_logic lab=HIGH_PLATE}
 C {devices/lab_pin.sym} 600 -1350 1 0 {name=l107 sig_type=std_logic lab=CR}
 N 800 -1450 800 -1430 {lab=HIGH_PLATE}
-N 800 -1370 800 -1350 {lab=VSS}
+N 800 -1370 800 -1350 {lab=VDD}
 C {devices/capa.sym} 800 -1400 0 0 {name=Chigh_dummy
 m=1
 value=0.3f
@@ -180,7 +180,7 @@ device="ceramic capacitor"
 lvs_ignore=open
 }
 C {devices/lab_pin.sym} 800 -1450 3 0 {name=l108 sig_type=std_logic lab=HIGH_PLATE}
-C {devices/lab_pin.sym} 800 -1350 1 0 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -1350 1 0 {name=l109 sig_type=std_logic lab=VDD}
 N 20 -1250 20 -1230 {lab=VSS}
 N 20 -1170 20 -1150 {lab=LOW_DRAIN}
 N -40 -1200 -20 -1200 {lab=EV}
