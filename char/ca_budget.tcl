@@ -16,14 +16,15 @@ namespace eval cabudget {
     variable run [file join $root build ca_budget]
     variable summary [file join $root build ca_budget result.tcl]
     variable report [file join $root reports ca_sizing.md]
+    variable sigmaFile [file join $root reports ca_sigmas.tcl]
     variable template [file join $root tech template.tcl]
     variable windowRun [file join $root build ca_window]
     variable mismatchName sg13g2_moslv_mismatch.lib
 
-    variable corner typ_1p20V_25C
-    variable infoCorner slow_1p08V_125C
+    variable corners {typ_1p20V_25C slow_1p08V_125C} ;# hand budget, margins and Monte Carlo
+    variable sweepCorner typ_1p20V_25C
     variable inputs {a b c d e f g h}
-    variable scales {1.0 0.47} ;# comb scale k: as extracted, and the field value at typical line width
+    variable scales {1.0 0.38} ;# comb scale k: as extracted, and the lowest physical value
 
     # devices as the schematic names them
     variable branch ca8_branch
@@ -57,8 +58,8 @@ namespace eval cabudget {
     variable latchStep 10e-12
 
     # whole cell and Monte Carlo
-    variable samples 60 ;# per comb scale
-    variable sessions 3 ;# per comb scale, samples split evenly
+    variable samples 60 ;# per corner and comb scale
+    variable sessions 3 ;# per corner and comb scale, samples split evenly
     variable seed 1861
     variable mcReset 1.2e-9 ;# CLK low
     variable mcSettle 3e-9 ;# CLK high after the latch's enable, for it to decide
@@ -76,7 +77,9 @@ namespace eval cabudget {
     variable minimumWidth 0.15e-6 ;# m, kit wmin of sg13_lv_nmos and pmos
     variable minimumLength 0.13e-6 ;# m, the gate length that the poly pitch holds
 
-    variable parallel 8
+    # Jobs at once, each one ngspice session at a time. CA_BUDGET_JOBS
+    # overrides it.
+    variable parallel 4
 }
 
 # MISMATCH PARAMETERS
@@ -84,6 +87,20 @@ namespace eval cabudget {
 proc cabudget::mismatch_file {} {
     variable mismatchName
     file join [ngspice::model_folder] $mismatchName
+}
+
+proc cabudget::corner_library {} {
+    file join [ngspice::model_folder] cornerMOSlv.lib
+}
+
+# The Monte Carlo of a corner runs on the mismatch section of its process.
+proc cabudget::mismatch_section {corner path} {
+    set section mos_[dict get [corners::get $corner] process]_mismatch
+    set text [ngspice::read_file $path "corner library"]
+    if {![regexp -nocase -line "^\\s*\\.lib\\s+$section\\s*\$" $text]} {
+        error "corner library $path has no section $section"
+    }
+    return $section
 }
 
 # delvto_mm and factuo_mm of both types
@@ -830,8 +847,7 @@ proc cabudget::mc_names {} {
     concat {cl8 cr8 cl7 cr7 offset} [y_names]
 }
 
-proc cabudget::mc_session {folder netlistPath tp vcm k first count seed mismatch} {
-    variable corner
+proc cabudget::mc_session {folder corner netlistPath tp vcm k first count seed mismatch} {
     set vdd [dict get [corners::get $corner] vdd]
     set script [mc_script $first $count $seed $tp $vcm $k $vdd]
     set log [ngspice::run $folder $script\n [list corner.inc [corner_include $corner $netlistPath $mismatch]]]
@@ -1060,8 +1076,7 @@ proc cabudget::read_result {name} {
 proc cabudget::context {} {
     variable netlist
     variable windowRun
-    variable corner
-    variable infoCorner
+    variable corners
     variable comb
     variable listed
     if {![file isfile $netlist]} {
@@ -1070,7 +1085,7 @@ proc cabudget::context {} {
     set text [ngspice::read_file $netlist netlist]
     set sizes [read_sizes $text $listed $comb]
     set pulses {}
-    foreach name [list $corner $infoCorner] {
+    foreach name $corners {
         set path [file join $windowRun $name result.tcl]
         if {![file isfile $path]} {
             error "window result not found: $path (make it with: tclsh char/ca_window.tcl run $name)"
@@ -1121,36 +1136,48 @@ proc cabudget::drawn_job {corner k} {
     design_budget [file join $run drawn_${corner}_$k] $path $corner [dict get $context pulses $corner] $k
 }
 
-proc cabudget::mc_job {k part} {
+# Each corner draws from seeds of its own, and typ_1p20V_25C keeps the
+# seeds that it had when it ran alone.
+proc cabudget::mc_seed {corner part} {
+    variable corners
+    variable seed
+    set index [lsearch -exact $corners $corner]
+    if {$index < 0} {
+        error "no Monte Carlo at corner $corner"
+    }
+    expr {$seed + 100 * $index + $part}
+}
+
+proc cabudget::mc_job {corner k part} {
     variable run
-    variable corner
     variable samples
     variable sessions
-    variable seed
+    mismatch_section $corner [corner_library]
     set context [context]
-    set path [netlist_copy mc_${k}_$part [cascale::scaled_netlist [dict get $context text]]]
+    set name mc_${corner}_${k}_$part
+    set path [netlist_copy $name [cascale::scaled_netlist [dict get $context text]]]
     set vcm [dict get [read_result drawn_${corner}_$k] vcm]
     set count [expr {$samples / $sessions}]
     set first [expr {($part - 1) * $count + 1}]
-    lassign [mc_session [file join $run mc_${k}_$part] $path [dict get $context pulses $corner] $vcm $k \
-        $first $count [expr {$seed + $part}] 1] results version
+    lassign [mc_session [file join $run $name] $corner $path [dict get $context pulses $corner] $vcm $k \
+        $first $count [mc_seed $corner $part] 1] results version
     dict create results $results version $version
 }
 
-proc cabudget::mc_nominal_job {k} {
+proc cabudget::mc_nominal_job {corner k} {
     variable run
-    variable corner
     set context [context]
-    set path [netlist_copy mc_nominal_$k [cascale::scaled_netlist [dict get $context text]]]
+    set name mc_nominal_${corner}_$k
+    set path [netlist_copy $name [cascale::scaled_netlist [dict get $context text]]]
     set vcm [dict get [read_result drawn_${corner}_$k] vcm]
-    lassign [mc_session [file join $run mc_nominal_$k] $path [dict get $context pulses $corner] $vcm $k \
+    lassign [mc_session [file join $run $name] $corner $path [dict get $context pulses $corner] $vcm $k \
         1 1 1 0] results
     dict get $results s1
 }
 
 proc cabudget::point_job {index} {
     variable run
-    variable corner
+    variable sweepCorner
     variable scales
     variable sweepScales
     set context [context]
@@ -1161,21 +1188,70 @@ proc cabudget::point_job {index} {
     set plain [netlist_copy point_${index}_plain $text]
     set budgets {}
     foreach k $scales {
-        dict set budgets $k [design_budget [file join $run point_$index k_$k] $path $corner \
-            [dict get $context pulses $corner] $k]
+        dict set budgets $k [design_budget [file join $run point_$index k_$k] $path $sweepCorner \
+            [dict get $context pulses $sweepCorner] $k]
     }
     dict create scale $scale sizes $sizes budgets $budgets netlist $plain
 }
 
-proc cabudget::job {name} {
-    switch -regexp -matchvar match -- $name {
-        {^drawn_([^_]+_[^_]+_[^_]+)_(.+)$} {set result [drawn_job [lindex $match 1] [lindex $match 2]]}
-        {^mc_nominal_(.+)$} {set result [mc_nominal_job [lindex $match 1]]}
-        {^mc_([^_]+)_([0-9]+)$} {set result [mc_job [lindex $match 1] [lindex $match 2]]}
-        {^point_([0-9]+)$} {set result [point_job [lindex $match 1]]}
-        default {error "unknown job $name"}
+# Every job with its prerequisites. A Monte Carlo session takes vcm from the
+# design budget of its corner and k, and the sweep runs at one corner.
+proc cabudget::job_list {} {
+    variable corners
+    variable scales
+    variable sessions
+    variable sweepScales
+    set jobs {}
+    foreach corner $corners {
+        foreach k $scales {
+            lappend jobs drawn_${corner}_$k {}
+        }
     }
-    write_result $name $result
+    foreach corner $corners {
+        foreach k $scales {
+            for {set part 1} {$part <= $sessions} {incr part} {
+                lappend jobs mc_${corner}_${k}_$part [list drawn_${corner}_$k]
+            }
+        }
+    }
+    for {set index [llength $sweepScales]} {$index >= 1} {incr index -1} {
+        lappend jobs point_$index {}
+    }
+    foreach corner $corners {
+        foreach k $scales {
+            lappend jobs mc_nominal_${corner}_$k [list drawn_${corner}_$k]
+        }
+    }
+    return $jobs
+}
+
+# kind and arguments of a job name
+proc cabudget::job_parts {name} {
+    switch -regexp -matchvar match -- $name {
+        {^drawn_([^_]+_[^_]+_[^_]+)_([^_]+)$} {return [list drawn {*}[lrange $match 1 end]]}
+        {^mc_nominal_([^_]+_[^_]+_[^_]+)_([^_]+)$} {return [list mc_nominal {*}[lrange $match 1 end]]}
+        {^mc_([^_]+_[^_]+_[^_]+)_([^_]+)_([0-9]+)$} {return [list mc {*}[lrange $match 1 end]]}
+        {^point_([0-9]+)$} {return [list point [lindex $match 1]]}
+    }
+    error "unknown job $name"
+}
+
+proc cabudget::job {name} {
+    set parts [lassign [job_parts $name] kind]
+    write_result $name [${kind}_job {*}$parts]
+}
+
+# CA_BUDGET_JOBS, when set, gives the number of jobs at once.
+proc cabudget::job_limit {environment} {
+    variable parallel
+    if {![dict exists $environment CA_BUDGET_JOBS]} {
+        return $parallel
+    }
+    set limit [dict get $environment CA_BUDGET_JOBS]
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "CA_BUDGET_JOBS must be a whole number of at least 1: $limit"
+    }
+    return $limit
 }
 
 # RESULT FILE
@@ -1184,26 +1260,37 @@ proc cabudget::number {value} {
     format %.6g $value
 }
 
-# The dict that tests/ca_design.test judges: margins in sigmas, area in um2.
+# The dict that tests/study/ca_budget_result.test judges: margins in sigmas,
+# area in um2, one entry per corner and comb scale under points.
 proc cabudget::summary_dict {data} {
     variable samples
     variable ratioLimits
     variable targetMargin
+    variable corners
     variable scales
-    set summary [dict create ratio_limits $ratioLimits target_margin $targetMargin mc_samples $samples]
-    foreach k $scales {
-        set label [scale_label $k]
-        set budget [dict get $data drawn $k budget]
-        set monteCarlo [dict get $data monte_carlo $k]
-        foreach name {d8 d7 offset} {
-            dict set summary ratio_${name}_$label [number [dict get $monteCarlo comparisons $name ratio]]
+    variable sweepCorner
+    set summary [dict create ratio_limits $ratioLimits target_margin $targetMargin mc_samples $samples \
+        sweep_corner $sweepCorner]
+    foreach corner $corners {
+        foreach k $scales {
+            set budget [dict get $data drawn $corner $k budget]
+            set larger [dict get $data drawn $corner $k larger]
+            set monteCarlo [dict get $data monte_carlo $corner $k]
+            set entry {}
+            foreach name {d8 d7 offset} {
+                dict set entry ratio_$name [number [dict get $monteCarlo comparisons $name ratio]]
+            }
+            dict set entry margin [number [dict get $budget margin]]
+            dict set entry limit [dict get $budget limit]
+            dict set entry predicted_miss [number [dict get $budget miss]]
+            dict set entry margin_larger [number [dict get $larger margin]]
+            dict set entry limit_larger [dict get $larger limit]
+            dict set entry predicted_miss_larger [number [dict get $larger miss]]
+            dict set entry mc_misses [dict size [dict get $monteCarlo failing]]
+            dict set entry e8 [number [dict get $budget e8]]
+            dict set entry e7 [number [dict get $budget e7]]
+            dict set summary points $corner [scale_label $k] $entry
         }
-        dict set summary margin_$label [number [dict get $budget margin]]
-        dict set summary limit_$label [dict get $budget limit]
-        dict set summary predicted_miss_$label [number [dict get $budget miss]]
-        dict set summary mc_misses_$label [dict size [dict get $monteCarlo failing]]
-        dict set summary e8_$label [number [dict get $budget e8]]
-        dict set summary e7_$label [number [dict get $budget e7]]
     }
     set points {}
     foreach point [dict get $data sweep] {
@@ -1219,7 +1306,7 @@ proc cabudget::summary_dict {data} {
     return $summary
 }
 
-# k as a key: 1.0 is the extracted comb, 0.47 the field value
+# k as a key: 1.0 is the extracted comb, 0.38 the lowest physical value
 proc cabudget::scale_label {k} {
     string map {. p} [format %.2f $k]
 }
@@ -1229,23 +1316,39 @@ proc cabudget::write_summary {path summary} {
 }
 
 proc cabudget::read_summary {path} {
+    variable corners
     variable scales
     set summary [string trim [ngspice::read_file $path "budget result"]]
     if {[catch {dict size $summary}]} {
         error "budget result $path is not a dict"
     }
-    set keys {mc_samples sweep}
-    foreach k $scales {
-        set label [scale_label $k]
-        lappend keys ratio_d8_$label ratio_d7_$label ratio_offset_$label margin_$label predicted_miss_$label \
-            mc_misses_$label
-    }
-    foreach key $keys {
+    foreach key {mc_samples points sweep} {
         if {![dict exists $summary $key]} {
             error "budget result $path has no $key"
         }
-        if {$key ne "sweep" && ![string is double -strict [dict get $summary $key]]} {
-            error "budget result $path gives no number for $key: [dict get $summary $key]"
+    }
+    if {![string is double -strict [dict get $summary mc_samples]]} {
+        error "budget result $path gives no number for mc_samples: [dict get $summary mc_samples]"
+    }
+    if {[catch {dict size [dict get $summary points]}]} {
+        error "budget result $path holds points that are not a dict"
+    }
+    foreach corner $corners {
+        foreach k $scales {
+            set label [scale_label $k]
+            if {![dict exists $summary points $corner $label]} {
+                error "budget result $path has no point $corner $label"
+            }
+            set entry [dict get $summary points $corner $label]
+            foreach key {ratio_d8 ratio_d7 ratio_offset margin predicted_miss margin_larger predicted_miss_larger
+                mc_misses} {
+                if {[catch {dict get $entry $key} value]} {
+                    error "budget result $path has no $key at $corner $label"
+                }
+                if {![string is double -strict $value]} {
+                    error "budget result $path gives no number for $key at $corner $label: $value"
+                }
+            }
         }
     }
     foreach point [dict get $summary sweep] {
@@ -1263,6 +1366,161 @@ proc cabudget::read_summary {path} {
         }
     }
     return $summary
+}
+
+# SIGMA FILE
+
+# Short hash of HEAD, and whether the work tree differs from it
+proc cabudget::commit_label {hash status} {
+    if {![regexp {^[0-9a-f]{4,40}$} $hash]} {
+        error "not a commit hash: $hash"
+    }
+    if {[string trim $status] ne ""} {
+        return "$hash with uncommitted changes"
+    }
+    return $hash
+}
+
+proc cabudget::commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
+        error "cannot read the commit of $root: $hash"
+    }
+    if {[catch {exec git -C $root --no-optional-locks status --porcelain} status]} {
+        error "cannot read the state of the work tree $root: $status"
+    }
+    commit_label [string trim $hash] $status
+}
+
+# corner, k as %.2f, source, name and value, as read_sigmas returns them
+proc cabudget::sigma_dict {data} {
+    variable corners
+    variable scales
+    variable samples
+    set sigmas {}
+    foreach corner $corners {
+        foreach k $scales {
+            set key [format %.2f $k]
+            set budget [dict get $data drawn $corner $k budget]
+            set comparisons [dict get $data monte_carlo $corner $k comparisons]
+            foreach {name hand} {d8 sigma8 d7 sigma7 offset sigma_offset} {
+                dict set sigmas $corner $key hand $name [number [dict get $budget $hand]]
+            }
+            foreach name {d8 d7 offset} {
+                dict set sigmas $corner $key monte_carlo $name [number [dict get $comparisons $name sigma]]
+            }
+            dict set sigmas $corner $key monte_carlo samples $samples
+        }
+    }
+    return $sigmas
+}
+
+proc cabudget::sigma_text {sigmas commit} {
+    set lines [list "# Generated by char/ca_budget.tcl (make ca-budget) on commit $commit. Do not edit this file."]
+    dict for {corner points} $sigmas {
+        dict for {key sources} $points {
+            foreach source {hand monte_carlo} {
+                dict for {name value} [dict get $sources $source] {
+                    lappend lines "dict set sigmas $corner $key $source $name $value"
+                }
+            }
+        }
+    }
+    join $lines \n
+}
+
+# Every corner and comb scale of the budget must be there, with the three
+# sigmas of both sources and the Monte Carlo's sample count.
+proc cabudget::read_sigmas {path} {
+    variable corners
+    variable scales
+    set text [ngspice::read_file $path "sigma file"]
+    set sigmas {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^dict set sigmas (\S+) (\d+\.\d\d) (hand|monte_carlo) (d8|d7|offset|samples) (\S+)$} \
+            [string trim $line] -> corner key source name value]} {
+            error "cannot parse line $lineNumber of $path: $line"
+        }
+        if {$corner ni [corners::names]} {
+            error "line $lineNumber of $path names no corner: $corner"
+        }
+        if {$name eq "samples"} {
+            if {$source ne "monte_carlo" || ![string is integer -strict $value] || $value < 2} {
+                error "line $lineNumber of $path gives no Monte Carlo sample count: $line"
+            }
+        } elseif {![string is double -strict $value] || $value <= 0} {
+            error "line $lineNumber of $path gives no sigma: $value"
+        }
+        if {[dict exists $sigmas $corner $key $source $name]} {
+            error "line $lineNumber of $path repeats $corner $key $source $name"
+        }
+        dict set sigmas $corner $key $source $name $value
+    }
+    foreach corner $corners {
+        foreach k $scales {
+            set key [format %.2f $k]
+            foreach {source names} {hand {d8 d7 offset} monte_carlo {d8 d7 offset samples}} {
+                foreach name $names {
+                    if {![dict exists $sigmas $corner $key $source $name]} {
+                        error "sigma file $path has no $source $name at $corner k = $key"
+                    }
+                }
+            }
+        }
+    }
+    return $sigmas
+}
+
+# The larger of the hand and Monte Carlo sigma of one figure. Neither
+# source bounds the other: the hand budget leaves out the dw and dl
+# mismatch and several devices, and the Monte Carlo sigma carries the
+# sampling error of its few samples.
+proc cabudget::larger_sigma {sigmas corner k name} {
+    if {![string is double -strict $k]} {
+        error "comb scale is not a number: $k"
+    }
+    set key [format %.2f $k]
+    if {![dict exists $sigmas $corner $key]} {
+        error "no sigmas at $corner k = $key"
+    }
+    expr {max([dict get $sigmas $corner $key hand $name], [dict get $sigmas $corner $key monte_carlo $name])}
+}
+
+# Combined sigma of one vector's decision: the root sum of squares of the
+# latch offset and of CL - CR (d8 for all_high, d7 for a_low). Each term
+# takes the larger of its hand and Monte Carlo value before they are
+# combined, rather than the larger of the two combined sums, so the result
+# is never below either source's sum and a source that underestimates one
+# term cannot hide behind a larger other term.
+proc cabudget::sigma {sigmas corner k vector} {
+    switch -- $vector {
+        all_high {set name d8}
+        a_low {set name d7}
+        default {error "vector must be all_high or a_low: $vector"}
+    }
+    set offset [larger_sigma $sigmas $corner $k offset]
+    set difference [larger_sigma $sigmas $corner $k $name]
+    expr {hypot($offset, $difference)}
+}
+
+# Margins and miss rate of one point from the larger sigmas
+proc cabudget::larger_budget {sigmas corner k e8 e7 count} {
+    set sigma8 [larger_sigma $sigmas $corner $k d8]
+    set sigma7 [larger_sigma $sigmas $corner $k d7]
+    set sigmaOffset [larger_sigma $sigmas $corner $k offset]
+    set result [margins $e8 $e7 $sigma8 $sigma7 $sigmaOffset]
+    dict set result sigma8 $sigma8
+    dict set result sigma7 $sigma7
+    dict set result sigma_offset $sigmaOffset
+    dict set result all_high [sigma $sigmas $corner $k all_high]
+    dict set result a_low [sigma $sigmas $corner $k a_low]
+    dict set result miss [miss_rate $e8 $e7 $sigma8 $sigma7 $sigmaOffset $count]
+    return $result
 }
 
 # REPORT
@@ -1359,32 +1617,39 @@ proc cabudget::term_label {key} {
 }
 
 proc cabudget::findings {data} {
+    variable corners
     variable scales
     variable samples
     variable targetMargin
-    variable corner
+    variable sweepCorner
     set out {}
-    foreach k $scales {
-        set budget [dict get $data drawn $k budget]
-        set monteCarlo [dict get $data monte_carlo $k]
-        set ratios {}
-        foreach {name label} {d8 "CL - CR, all high" d7 "CL - CR, A low" offset "latch offset"} {
-            lappend ratios "$label [format %.2f [dict get $monteCarlo comparisons $name ratio]]"
+    foreach corner $corners {
+        foreach k $scales {
+            set budget [dict get $data drawn $corner $k budget]
+            set larger [dict get $data drawn $corner $k larger]
+            set monteCarlo [dict get $data monte_carlo $corner $k]
+            set ratios {}
+            foreach {name label} {d8 "CL - CR, all high" d7 "CL - CR, A low" offset "latch offset"} {
+                lappend ratios "$label [format %.2f [dict get $monteCarlo comparisons $name ratio]]"
+            }
+            lappend out "- At $corner and k = $k the Monte Carlo sigmas over the hand sigmas are\
+                [join $ratios {, }], so the comparison is\
+                [expr {[dict get $monteCarlo verdict] eq "PASS" ? "a pass" : "a failure"}]. The margin is\
+                [sigmas_text [dict get $budget margin]] sigma ([limit_text [dict get $budget limit]]) on the hand\
+                sigmas and [sigmas_text [dict get $larger margin]] sigma ([limit_text [dict get $larger limit]]) on\
+                the larger of the two sigmas of each figure, for a predicted miss rate of\
+                [rate_text [dict get $larger miss]] per cell, or\
+                [format %.1f [expr {[dict get $larger miss] * $samples}]] in $samples. The cell misses in\
+                [dict size [dict get $monteCarlo failing]] of $samples Monte Carlo samples."
         }
-        lappend out "- At k = $k the Monte Carlo sigmas over the hand sigmas are [join $ratios {, }], so the\
-            comparison is [expr {[dict get $monteCarlo verdict] eq "PASS" ? "a pass" : "a failure"}]. The margin is\
-            [sigmas_text [dict get $budget margin]] sigma ([limit_text [dict get $budget limit]]), for a predicted\
-            miss rate of [rate_text [dict get $budget miss]] per cell, or\
-            [format %.1f [expr {[dict get $budget miss] * $samples}]] in $samples. The cell misses in\
-            [dict size [dict get $monteCarlo failing]] of $samples Monte Carlo samples."
     }
     set first [first_point [dict get $data sweep]]
     if {$first eq ""} {
-        lappend out "- No sweep point reaches $targetMargin sigma at every comb scale at $corner."
+        lappend out "- No sweep point reaches $targetMargin sigma at every comb scale at $sweepCorner."
     } else {
         set point [point_by_index [dict get $data sweep] $first]
         lappend out "- Point $first (scale [dict get $point scale], [format %.1f [lindex [dict get $point area] 0]] um2)\
-            is the first, in order of area, to reach $targetMargin sigma at every comb scale at $corner."
+            is the first, in order of area, to reach $targetMargin sigma at every comb scale at $sweepCorner."
     }
     return $out
 }
@@ -1400,13 +1665,13 @@ proc cabudget::point_by_index {sweep index} {
 
 proc cabudget::report_text {data} {
     variable cell
-    variable corner
+    variable corners
+    variable sweepCorner
     variable inputs
     variable listed
     variable comb
     variable samples
     variable sessions
-    variable seed
     variable ratioLimits
     variable thresholdStep
     variable betaStep
@@ -1424,20 +1689,29 @@ proc cabudget::report_text {data} {
     set mismatch [dict get $data mismatch]
     set sigmas [budget_sigmas $mismatch $sizes]
     lassign $ratioLimits lower upper
+    set cornerText [join $corners " and "]
+    set scaleText [join $scales " and "]
 
-    lappend out "Generated by char/ca_budget.tcl from benches/ca_levels.sp and benches/ca_mc.sp. Edit those files, not this one."
+    lappend out "Generated by char/ca_budget.tcl (`make ca-budget`) from benches/ca_levels.sp and benches/ca_mc.sp,\
+        on commit [dict get $data commit]. Edit those files, not this one."
+    lappend out ""
+    lappend out "CI does not rerun this budget. It is a study of the schematic before layout, and the runs on the\
+        extracted cell now answer its question, so it runs only on request."
     lappend out ""
     lappend out "# Mismatch budget and pre-layout sizing of $cell"
     lappend out ""
     lappend out "$cell compares the charge of its eight input branches on CL with that of nine replica branches on CR,\
         which sits halfway between the levels of eight and seven high inputs, in a PMOS-input latch that is\
-        enabled while the evaluate pulse is still high. We set a hand budget of its local mismatch against a Monte Carlo run\
-        of the same schematic at $corner, at two comb scales k: 1.0, the value that the extraction reads, and\
-        0.47, the field solution of the comb at typical line width. Every capacitor of the netlist is multiplied\
-        by k. The budget adds the spread of CL - CR at the latch's enable (branch devices) to the latch's input\
-        offset, and sets both against the effective margins of the nominal cell. Device sigmas come from the\
-        kit's mismatch model, read at run time: delvto_mm / sqrt(m W L) for the threshold and\
-        factuo_mm / sqrt(m W L) for the mobility factor."
+        enabled while the evaluate pulse is still high. We set a hand budget of its local mismatch against a\
+        Monte Carlo run of the same schematic at $cornerText, at two comb scales k: 1.0, the value that the\
+        extraction reads, and 0.38, the lowest physical value of the comb (Unstak design review, Third review,\
+        T1). Every capacitor of the netlist is multiplied by k. The budget adds the spread of CL - CR at the\
+        latch's enable (branch devices) to the latch's input offset, and sets both against the effective\
+        margins of the nominal cell. Device sigmas come from the kit's mismatch model, read at run time:\
+        delvto_mm / sqrt(m W L) for the threshold and factuo_mm / sqrt(m W L) for the mobility factor. The\
+        margins and miss rates are also given from the larger of the hand and Monte Carlo sigma of each figure\
+        (Unstak design review, Fourth review, U2), and those sigmas are written to reports/ca_sigmas.tcl for\
+        the benches of the extracted cell."
     lappend out ""
     lappend out "## Findings"
     lappend out ""
@@ -1448,7 +1722,8 @@ proc cabudget::report_text {data} {
     lappend out "## Devices as drawn"
     lappend out ""
     lappend out "Sizes are read from the schematic netlist by device name. The comb $comb is an ideal capacitor of\
-        [femtofarads [dict get $sizes $comb]] fF per branch at k = 1."
+        [femtofarads [dict get $sizes $comb]] fF per branch at k = 1. The kit's mismatch parameters are the same\
+        at every corner."
     lappend out ""
     lappend out "| Device | Model | W (um) | L (um) | ng | m | m W L (um2) | Sigma Vt (mV) | Sigma beta (%) |"
     lappend out "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
@@ -1461,13 +1736,14 @@ proc cabudget::report_text {data} {
     lappend out ""
 
     # LEVELS
-    lappend out "## Nominal levels and effective margins at $corner"
+    lappend out "## Nominal levels and effective margins"
     lappend out ""
     lappend out "The levels come from benches/ca_levels.sp. Two cores get an ideal evaluate pulse, and their\
-        latches are enabled while it is high, as early after its start as the cell's own earliest enable\
-        (enable_shortest in build/ca_window, from CLK rising to CLKD rising). CL and CR are read at the 50% point\
-        of that edge, with all inputs high (d8 = CL - CR) and with input A low (d7). The plate is that of branch A with all inputs high. The latch offset is the CL - CR at which a\
-        latch with CL and CR forced by ideal sources, CR at the all-high level, changes its decision\
+        latches are enabled while it is high, as early after its start as the cell's own earliest enable at\
+        the corner (enable_shortest in build/ca_window, from CLK rising to CLKD rising). CL and CR are read at\
+        the 50% point of that edge, with all inputs high (d8 = CL - CR) and with input A low (d7). The plate is\
+        that of branch A with all inputs high. The latch offset is the CL - CR at which a latch with CL and CR\
+        forced by ideal sources, CR at the all-high level, changes its decision\
         [format %.1f [expr {$latchRead * 1e9}]] ns after its enable. It is bisected $latchBisections times from\
         +-[millivolts $latchSpan] mV in one session, without reset, so that a Monte Carlo sample keeps its draw.\
         The effective margins e8 and e7 are the offsets in series with the gate of Xin_cl at which the whole\
@@ -1477,129 +1753,164 @@ proc cabudget::report_text {data} {
         enable, and then the fall of EV, move CL and CR while it decides. Every deck sets chgtol to\
         1e-18 C, because ngspice's default of 1e-14 C lies far above the coupling charges here."
     lappend out ""
-    lappend out "| k | Enable (ns) | CL, all high (V) | CR (V) | d8 (mV) | d7 (mV) | Plate (V) | Latch offset (mV) | e8 (mV) | e7 (mV) |"
-    lappend out "| ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
-    foreach k $scales {
-        set design [dict get $data drawn $k]
-        set levels [dict get $design levels]
-        lappend out "| $k | [format %.3f [expr {[dict get $design tp] * 1e9}]] | [volts [dict get $levels cl8]] |\
-            [volts [dict get $levels cr8]] | [millivolts [dict get $levels d8]] | [millivolts [dict get $levels d7]] |\
-            [volts [dict get $levels plate]] | [millivolts [dict get $design offset]] |\
-            [millivolts [dict get $design effective e8]] | [millivolts [dict get $design effective e7]] |"
+    lappend out "| Corner | k | Enable (ns) | CL, all high (V) | CR (V) | d8 (mV) | d7 (mV) | Plate (V) | Latch offset (mV) | e8 (mV) | e7 (mV) |"
+    lappend out "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+    foreach corner $corners {
+        foreach k $scales {
+            set design [dict get $data drawn $corner $k]
+            set levels [dict get $design levels]
+            lappend out "| $corner | $k | [format %.3f [expr {[dict get $design tp] * 1e9}]] |\
+                [volts [dict get $levels cl8]] | [volts [dict get $levels cr8]] | [millivolts [dict get $levels d8]] |\
+                [millivolts [dict get $levels d7]] | [volts [dict get $levels plate]] |\
+                [millivolts [dict get $design offset]] | [millivolts [dict get $design effective e8]] |\
+                [millivolts [dict get $design effective e7]] |"
+        }
     }
     lappend out ""
 
     # HAND BUDGET
-    lappend out "## Hand budget at $corner"
+    lappend out "## Hand budget"
     lappend out ""
     lappend out "Each sensitivity is simulated on a copy of the netlist with a [millivolts $thresholdStep] mV source in\
         series with one gate, or the m of one device raised by [format %.0f [expr {$betaStep * 100}]]% for its\
         beta. One branch on CL (input B) stands for every high input, so its term counts $count times for d8\
-        and [expr {$count - 1}] times for d7; the low input's branch is left out because its follower is off. One\
+        and [expr {$count - 1}] times for d7. The low input's branch is left out because its follower is off. One\
         full replica branch stands for all $replicaFull, and the two half branches have terms of their own. The\
         latch terms are the changes of the forced latch's offset. The budget leaves out the dw and dl mismatch\
         of every device, the clear devices, the beta of the branch devices, the latch's tail and reset devices,\
         the pulse generator, and the combs, which have no mismatch model."
     lappend out ""
-    foreach k $scales {
-        set design [dict get $data drawn $k]
-        set budget [dict get $design budget]
-        lappend out "### k = $k"
-        lappend out ""
-        lappend out "| Term | Device sigma | d8 (V/V) | d7 (V/V) | Sigma d8 (mV) | Sigma d7 (mV) |"
-        lappend out "| --- | ---: | ---: | ---: | ---: | ---: |"
-        dict for {key term} [dict get $budget terms8] {
-            lappend out "| [term_label $key] | [millivolts [dict get $sigmas $key vt]] mV |\
-                [format %.4f [dict get $design branches $key d8]] | [format %.4f [dict get $design branches $key d7]] |\
-                [millivolts $term] | [millivolts [dict get $budget terms7 $key]] |"
-        }
-        lappend out "| CL - CR | | | | [millivolts [dict get $budget sigma8]] | [millivolts [dict get $budget sigma7]] |"
-        lappend out ""
-        lappend out "| Term | Device sigma | Offset per unit | Sigma (mV) |"
-        lappend out "| --- | ---: | ---: | ---: |"
-        dict for {key term} [dict get $budget offset_terms] {
-            if {[string match *_vt $key]} {
-                set sigmaText "[millivolts [dict get $sigmas $key vt]] mV"
-            } else {
-                set sigmaText "[format %.2f [expr {100.0 * [dict get $sigmas $key beta]}]]%"
+    foreach corner $corners {
+        foreach k $scales {
+            set design [dict get $data drawn $corner $k]
+            set budget [dict get $design budget]
+            lappend out "### $corner, k = $k"
+            lappend out ""
+            lappend out "| Term | Device sigma | d8 (V/V) | d7 (V/V) | Sigma d8 (mV) | Sigma d7 (mV) |"
+            lappend out "| --- | ---: | ---: | ---: | ---: | ---: |"
+            dict for {key term} [dict get $budget terms8] {
+                lappend out "| [term_label $key] | [millivolts [dict get $sigmas $key vt]] mV |\
+                    [format %.4f [dict get $design branches $key d8]] |\
+                    [format %.4f [dict get $design branches $key d7]] |\
+                    [millivolts $term] | [millivolts [dict get $budget terms7 $key]] |"
             }
-            lappend out "| [term_label $key] | $sigmaText | [format %.4f [dict get $design latch $key offset]] |\
-                [millivolts $term] |"
+            lappend out "| CL - CR | | | | [millivolts [dict get $budget sigma8]] | [millivolts [dict get $budget sigma7]] |"
+            lappend out ""
+            lappend out "| Term | Device sigma | Offset per unit | Sigma (mV) |"
+            lappend out "| --- | ---: | ---: | ---: |"
+            dict for {key term} [dict get $budget offset_terms] {
+                if {[string match *_vt $key]} {
+                    set sigmaText "[millivolts [dict get $sigmas $key vt]] mV"
+                } else {
+                    set sigmaText "[format %.2f [expr {100.0 * [dict get $sigmas $key beta]}]]%"
+                }
+                lappend out "| [term_label $key] | $sigmaText | [format %.4f [dict get $design latch $key offset]] |\
+                    [millivolts $term] |"
+            }
+            lappend out "| latch offset | | | [millivolts [dict get $budget sigma_offset]] |"
+            lappend out ""
+            lappend out "| e8 (mV) | e7 (mV) | m8 (sigma) | m7 (sigma) | Margin (sigma) | Set by | Predicted miss rate per cell |"
+            lappend out "| ---: | ---: | ---: | ---: | ---: | --- | ---: |"
+            lappend out "| [millivolts [dict get $budget e8]] | [millivolts [dict get $budget e7]] |\
+                [sigmas_text [dict get $budget m8]] | [sigmas_text [dict get $budget m7]] |\
+                [sigmas_text [dict get $budget margin]] | [limit_text [dict get $budget limit]] |\
+                [rate_text [dict get $budget miss]] |"
+            lappend out ""
         }
-        lappend out "| latch offset | | | [millivolts [dict get $budget sigma_offset]] |"
-        lappend out ""
-        lappend out "| e8 (mV) | e7 (mV) | m8 (sigma) | m7 (sigma) | Margin (sigma) | Set by | Predicted miss rate per cell |"
-        lappend out "| ---: | ---: | ---: | ---: | ---: | --- | ---: |"
-        lappend out "| [millivolts [dict get $budget e8]] | [millivolts [dict get $budget e7]] |\
-            [sigmas_text [dict get $budget m8]] | [sigmas_text [dict get $budget m7]] |\
-            [sigmas_text [dict get $budget margin]] | [limit_text [dict get $budget limit]] |\
-            [rate_text [dict get $budget miss]] |"
-        lappend out ""
     }
     lappend out "The margins are m8 = e8 / sqrt(sigma_d8^2 + sigma_offset^2) and m7 = -e7 / sqrt(sigma_d7^2 +\
         sigma_offset^2). The miss rate is the probability that all inputs high read 1 or that any of the $count\
-        one-low vectors reads 0, integrated over the latch offset, which all vectors share; given the offset,\
+        one-low vectors reads 0, integrated over the latch offset, which all vectors share. Given the offset,\
         the vectors are taken as independent, which overstates their union slightly because they share\
         branches."
     lappend out ""
 
     # MONTE CARLO
-    lappend out "## Monte Carlo at $corner"
+    set sectionTexts {}
+    foreach corner $corners {
+        lappend sectionTexts "[dict get $data sections $corner] at $corner"
+    }
+    set seedTexts {}
+    foreach corner $corners {
+        lappend seedTexts "[mc_seed $corner 1] to [mc_seed $corner $sessions] at $corner"
+    }
+    lappend out "## Monte Carlo"
     lappend out ""
-    lappend out "benches/ca_mc.sp runs with mos_tt_mismatch and one thread, $samples samples per comb scale in\
-        $sessions sessions of [expr {$samples / $sessions}], seeded [expr {$seed + 1}] to [expr {$seed + $sessions}].\
+    lappend out "benches/ca_mc.sp runs with the kit's mismatch section of each corner ([join $sectionTexts {, }])\
+        and one thread, $samples samples per corner and comb scale in $sessions sessions of\
+        [expr {$samples / $sessions}], seeded [join $seedTexts {, }]. The same seeds serve both comb scales.\
         Each sample reruns the deck after a reset, which draws new mismatch values (the run stops if the first\
         two samples are equal), in three parts: d8 and d7 from one core with the ideal pulse, driven for two\
         cycles, all inputs high in the first and A low in the second; the latch offset, bisected as above; and\
         the function of the whole cell with its own pulse through every deciding vector in one transient, all\
         inputs high and then each input low in turn, Y read at the end of each CLK high. The same deck without\
         mismatch reproduces the levels and latch decks within [millivolts [dict get $data nominal_difference]] mV\
-        and reads every vector correctly."
+        at every point and reads every vector correctly."
     lappend out ""
-    lappend out "| k | Quantity | Nominal (mV) | Monte Carlo mean (mV) | Hand sigma (mV) | Monte Carlo sigma (mV) | Ratio | Verdict |"
-    lappend out "| ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |"
-    foreach k $scales {
-        set design [dict get $data drawn $k]
-        set monteCarlo [dict get $data monte_carlo $k]
-        foreach {name label nominal} [list d8 "CL - CR, all high" [dict get $design levels d8] \
-            d7 "CL - CR, A low" [dict get $design levels d7] offset "latch offset" [dict get $design offset]] {
-            set comparison [dict get $monteCarlo comparisons $name]
-            lappend out "| $k | $label | [millivolts $nominal] | [millivolts [lindex [dict get $monteCarlo stats $name] 0]] |\
-                [millivolts [dict get $comparison hand]] | [millivolts [dict get $comparison sigma]] |\
-                [format %.2f [dict get $comparison ratio]] | [dict get $comparison verdict] |"
+    lappend out "| Corner | k | Quantity | Nominal (mV) | Monte Carlo mean (mV) | Hand sigma (mV) | Monte Carlo sigma (mV) | Ratio | Verdict |"
+    lappend out "| --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |"
+    foreach corner $corners {
+        foreach k $scales {
+            set design [dict get $data drawn $corner $k]
+            set monteCarlo [dict get $data monte_carlo $corner $k]
+            foreach {name label nominal} [list d8 "CL - CR, all high" [dict get $design levels d8] \
+                d7 "CL - CR, A low" [dict get $design levels d7] offset "latch offset" [dict get $design offset]] {
+                set comparison [dict get $monteCarlo comparisons $name]
+                lappend out "| $corner | $k | $label | [millivolts $nominal] |\
+                    [millivolts [lindex [dict get $monteCarlo stats $name] 0]] |\
+                    [millivolts [dict get $comparison hand]] | [millivolts [dict get $comparison sigma]] |\
+                    [format %.2f [dict get $comparison ratio]] | [dict get $comparison verdict] |"
+            }
         }
     }
     lappend out ""
     lappend out "Each ratio of Monte Carlo to hand sigma must lie between $lower and $upper, so that a factor of 2 either\
-        way fails. With $samples samples a sigma is known to about [format %.0f [expr {100.0 / sqrt(2.0 * ($samples - 1))}]]%."
+        way fails. With $samples samples a sigma is known to about\
+        [format %.0f [expr {100.0 / sqrt(2.0 * ($samples - 1))}]]%."
     lappend out ""
-    lappend out "| k | Predicted miss rate | Expected misses in $samples | Monte Carlo misses | Failing samples |"
-    lappend out "| ---: | ---: | ---: | ---: | --- |"
-    foreach k $scales {
-        set budget [dict get $data drawn $k budget]
-        set failing [dict get $data monte_carlo $k failing]
-        set texts {}
-        dict for {sample vectors} $failing {
-            lappend texts "$sample ([vector_text $vectors])"
+
+    # LARGER SIGMAS
+    lappend out "## Margins from the larger sigmas"
+    lappend out ""
+    lappend out "Each of the three figures (d8, d7 and the latch offset) takes the larger of its hand and Monte Carlo\
+        sigma. The sigma of a vector is the root sum of squares of the latch offset's and that of d8 (all\
+        inputs high) or d7 (one input low). These are the sigmas of reports/ca_sigmas.tcl, and the miss rate is\
+        integrated as above."
+    lappend out ""
+    lappend out "| Corner | k | Sigma, all high (mV) | Sigma, one low (mV) | e8 (mV) | e7 (mV) | m8 (sigma) | m7 (sigma) | Margin (sigma) | Set by | Predicted miss rate | Expected misses in $samples | Monte Carlo misses | Failing samples |"
+    lappend out "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | ---: | ---: | --- |"
+    foreach corner $corners {
+        foreach k $scales {
+            set budget [dict get $data drawn $corner $k budget]
+            set larger [dict get $data drawn $corner $k larger]
+            set failing [dict get $data monte_carlo $corner $k failing]
+            set texts {}
+            dict for {sample vectors} $failing {
+                lappend texts "$sample ([vector_text $vectors])"
+            }
+            lappend out "| $corner | $k | [millivolts [dict get $larger all_high]] | [millivolts [dict get $larger a_low]] |\
+                [millivolts [dict get $budget e8]] | [millivolts [dict get $budget e7]] |\
+                [sigmas_text [dict get $larger m8]] | [sigmas_text [dict get $larger m7]] |\
+                [sigmas_text [dict get $larger margin]] | [limit_text [dict get $larger limit]] |\
+                [rate_text [dict get $larger miss]] | [format %.1f [expr {[dict get $larger miss] * $samples}]] |\
+                [dict size $failing] | [expr {[llength $texts] ? [join $texts {, }] : "none"}] |"
         }
-        lappend out "| $k | [rate_text [dict get $budget miss]] | [format %.1f [expr {[dict get $budget miss] * $samples}]] |\
-            [dict size $failing] | [expr {[llength $texts] ? [join $texts {, }] : "none"}] |"
     }
     lappend out ""
 
     # SWEEP
-    lappend out "## Sizing sweep at $corner"
+    lappend out "## Sizing sweep at $sweepCorner"
     lappend out ""
     lappend out "The latch's input pair and both cross-coupled pairs are scaled in width together, by the same factor,\
-        in fingers no wider than 1 um; the branches and combs stay as drawn. For each point the levels, the\
+        in fingers no wider than 1 um. The branches and combs stay as drawn. For each point the levels, the\
         sensitivities and the effective margins are found again on a resized copy of the netlist, at both comb\
-        scales, and the last columns are a transient of the whole resized cell without mismatch through every\
-        deciding vector. The area is an estimate: every gate finger takes one poly pitch plus its length beyond\
-        0.13 um, NMOS and PMOS in their own halves of the 3.78 um row, the busier half rounded up to whole sites,\
-        and the combs (every capacitor of the netlist at k = 1) beside it at\
-        [format %.2f [dict get $data density]] fF/um2, the density of the probe UNSTAK_COMB_PROBE from its\
-        Magic extraction. The field solution of the same comb gives about half that, so the comb area is\
-        uncertain by about a factor of 2."
+        scales, and the last column is a transient of the whole resized cell without mismatch through every\
+        deciding vector. The margins and yields are those of the hand sigmas. The area is an estimate: every\
+        gate finger takes one poly pitch plus its length beyond 0.13 um, NMOS and PMOS in their own halves of\
+        the 3.78 um row, the busier half rounded up to whole sites, and the combs (every capacitor of the\
+        netlist at k = 1) beside it at [format %.2f [dict get $data density]] fF/um2, the density of the probe\
+        UNSTAK_COMB_PROBE from its Magic extraction. The field solution of the same comb gives about half\
+        that, so the comb area is uncertain by about a factor of 2."
     lappend out ""
     set header "| Point | Scale | Xin_cl W (um) | Xcross_pl W (um) | Xcross_nl W (um) | Row (um2) | Combs (um2) | Area (um2) |"
     set rule "| ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
@@ -1636,9 +1947,10 @@ proc cabudget::report_text {data} {
     # RUN
     lappend out "## Run"
     lappend out ""
-    lappend out "Every figure above comes from `tclsh char/ca_budget.tcl` (`make ca-budget`), with\
-        [dict get $data version], after `make build/sch/$cell.spice` and the window runs of char/ca_window.tcl.\
-        The figures that tests/ca_design.test judges are written to build/ca_budget/result.tcl. Session\
+    lappend out "Every figure above comes from one run of `tclsh char/ca_budget.tcl` (`make ca-budget`) on commit\
+        [dict get $data commit], with [dict get $data version], after `make build/sch/$cell.spice` and the window\
+        runs of char/ca_window.tcl at $cornerText. The figures that tests/study/ca_budget_result.test judges\
+        are written to build/ca_budget/result.tcl, and `make ca-budget` runs that test after the budget. Session\
         scripts, logs, job results and the netlist copies are kept in build/ca_budget/."
     join $out \n
 }
@@ -1646,7 +1958,8 @@ proc cabudget::report_text {data} {
 # ASSEMBLY
 
 proc cabudget::assemble {} {
-    variable corner
+    variable corners
+    variable sweepCorner
     variable scales
     variable samples
     variable sessions
@@ -1660,31 +1973,47 @@ proc cabudget::assemble {} {
     set mismatch [read_mismatch [mismatch_file]]
     set templateData [read_template $template]
     set density [comb_density]
-    set vdd [dict get [corners::get $corner] vdd]
 
     set drawn {}
     set monteCarlo {}
+    set sections {}
     set difference 0.0
-    foreach k $scales {
-        set design [read_result drawn_${corner}_$k]
-        dict set design budget [budget $design [budget_sigmas $mismatch $sizes] $count]
-        dict set drawn $k $design
+    foreach corner $corners {
+        dict set sections $corner [mismatch_section $corner [corner_library]]
+        set vdd [dict get [corners::get $corner] vdd]
+        foreach k $scales {
+            set design [read_result drawn_${corner}_$k]
+            dict set design budget [budget $design [budget_sigmas $mismatch $sizes] $count]
+            dict set drawn $corner $k $design
 
-        set results {}
-        for {set part 1} {$part <= $sessions} {incr part} {
-            set results [dict merge $results [dict get [read_result mc_${k}_$part] results]]
+            set results {}
+            for {set part 1} {$part <= $sessions} {incr part} {
+                set results [dict merge $results [dict get [read_result mc_${corner}_${k}_$part] results]]
+            }
+            if {[dict size $results] != $samples} {
+                error "the Monte Carlo sessions at $corner and k = $k hold [dict size $results] samples,\
+                    not $samples"
+            }
+            dict set monteCarlo $corner $k [monte_carlo $results [dict get $design budget] $vdd]
+            set nominal [read_result mc_nominal_${corner}_$k]
+            set difference [expr {max($difference, [nominal_difference $nominal [dict get $design levels] \
+                [dict get $design offset] $vdd])}]
         }
-        if {[dict size $results] != $samples} {
-            error "the Monte Carlo sessions at k = $k hold [dict size $results] samples, not $samples"
+    }
+
+    # LARGER SIGMAS
+    set sigmas [sigma_dict [dict create drawn $drawn monte_carlo $monteCarlo]]
+    foreach corner $corners {
+        foreach k $scales {
+            set budget [dict get $drawn $corner $k budget]
+            dict set drawn $corner $k larger [larger_budget $sigmas $corner $k [dict get $budget e8] \
+                [dict get $budget e7] $count]
         }
-        dict set monteCarlo $k [monte_carlo $results [dict get $design budget] $vdd]
-        set nominal [read_result mc_nominal_$k]
-        set difference [expr {max($difference, [nominal_difference $nominal [dict get $design levels] \
-            [dict get $design offset] $vdd])}]
     }
 
     # SWEEP
-    set points [list [dict create scale 1 sizes $sizes budgets $drawn text [dict get $context text]]]
+    set points [list [dict create scale 1 sizes $sizes budgets [dict get $drawn $sweepCorner] \
+        text [dict get $context text]]]
     set index 0
     foreach scale $sweepScales {
         set point [read_result point_[incr index]]
@@ -1714,9 +2043,9 @@ proc cabudget::assemble {} {
         lappend sweep $point
     }
 
-    dict create sizes $sizes mismatch $mismatch drawn $drawn monte_carlo $monteCarlo \
-        nominal_difference $difference sweep $sweep density $density template $templateData \
-        version [dict get $drawn [lindex $scales 0] version]
+    dict create sizes $sizes mismatch $mismatch drawn $drawn monte_carlo $monteCarlo sigmas $sigmas \
+        sections $sections nominal_difference $difference sweep $sweep density $density template $templateData \
+        version [dict get $drawn [lindex $corners 0] [lindex $scales 0] version] commit [commit]
 }
 
 # MAIN
@@ -1726,11 +2055,9 @@ proc cabudget::main {arguments} {
     variable run
     variable report
     variable summary
-    variable corner
+    variable sigmaFile
+    variable corners
     variable scales
-    variable sessions
-    variable sweepScales
-    variable parallel
     variable samples
 
     lassign $arguments mode name
@@ -1743,45 +2070,39 @@ proc cabudget::main {arguments} {
     }
 
     set started [clock milliseconds]
+    set limit [job_limit [array get ::env]]
     context
     comb_density
+    commit
+    foreach corner $corners {
+        mismatch_section $corner [corner_library]
+    }
     file delete -force $run
     file mkdir $run
 
-    # The Monte Carlo takes vcm from the drawn jobs, so they run first.
-    set command [list [info nameofexecutable] $script job]
-    set jobs {}
-    foreach k $scales {
-        lappend jobs drawn_${corner}_$k {}
-    }
-    for {set index [llength $sweepScales]} {$index >= 1} {incr index -1} {
-        lappend jobs point_$index {}
-    }
-    set times [ngspice::run_jobs $jobs $parallel $command]
-    set jobs {}
-    foreach k $scales {
-        for {set part 1} {$part <= $sessions} {incr part} {
-            lappend jobs mc_${k}_$part {}
-        }
-        lappend jobs mc_nominal_$k {}
-    }
-    set times [dict merge $times [ngspice::run_jobs $jobs $parallel $command]]
+    set times [ngspice::run_jobs [job_list] $limit [list [info nameofexecutable] $script job]]
 
     set data [assemble]
-    ngspice::write_file $report [report_text $data]
+    ngspice::write_file $report [report_text $data]\n
+    ngspice::write_file $sigmaFile [sigma_text [dict get $data sigmas] [dict get $data commit]]\n
     write_summary $summary [summary_dict $data]
 
-    foreach k $scales {
-        set budget [dict get $data drawn $k budget]
-        set monteCarlo [dict get $data monte_carlo $k]
-        puts "ca_budget: k $k e8 [millivolts [dict get $budget e8]] mV e7 [millivolts [dict get $budget e7]] mV,\
-            margin [sigmas_text [dict get $budget margin]] sigma ([limit_text [dict get $budget limit]]),\
-            predicted miss rate [rate_text [dict get $budget miss]],\
-            Monte Carlo misses [dict size [dict get $monteCarlo failing]] of $samples"
-        dict for {name comparison} [dict get $monteCarlo comparisons] {
-            puts "ca_budget: k $k sigma $name hand [millivolts [dict get $comparison hand]] mV,\
-                Monte Carlo [millivolts [dict get $comparison sigma]] mV,\
-                ratio [format %.2f [dict get $comparison ratio]] [dict get $comparison verdict]"
+    foreach corner $corners {
+        foreach k $scales {
+            set budget [dict get $data drawn $corner $k budget]
+            set larger [dict get $data drawn $corner $k larger]
+            set monteCarlo [dict get $data monte_carlo $corner $k]
+            puts "ca_budget: $corner k $k e8 [millivolts [dict get $budget e8]] mV\
+                e7 [millivolts [dict get $budget e7]] mV,\
+                margin [sigmas_text [dict get $budget margin]] sigma on the hand sigmas,\
+                [sigmas_text [dict get $larger margin]] sigma ([limit_text [dict get $larger limit]]) on the larger,\
+                predicted miss rate [rate_text [dict get $larger miss]],\
+                Monte Carlo misses [dict size [dict get $monteCarlo failing]] of $samples"
+            dict for {name comparison} [dict get $monteCarlo comparisons] {
+                puts "ca_budget: $corner k $k sigma $name hand [millivolts [dict get $comparison hand]] mV,\
+                    Monte Carlo [millivolts [dict get $comparison sigma]] mV,\
+                    ratio [format %.2f [dict get $comparison ratio]] [dict get $comparison verdict]"
+            }
         }
     }
     foreach point [dict get $data sweep] {
@@ -1792,11 +2113,14 @@ proc cabudget::main {arguments} {
         }
         puts "$line [expr {[dict get $point pass] ? "reads every vector" : "fails"}]"
     }
+    set total 0.0
     dict for {name seconds} $times {
         puts "ca_budget: job $name [format %.1f $seconds] s"
+        set total [expr {$total + $seconds}]
     }
-    puts "ca_budget: wrote $report and $summary in\
-        [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    puts "ca_budget: wrote $report, $sigmaFile and $summary in\
+        [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s, with $limit jobs at once\
+        and [format %.0f $total] s of jobs"
     return 0
 }
 

@@ -43,11 +43,18 @@ proc caBudgetTest::core {} {
 }
 
 proc caBudgetTest::summary {} {
-    dict create ratio_d8_1p00 1.1 ratio_d7_1p00 0.9 ratio_offset_1p00 1.05 margin_1p00 2.5 predicted_miss_1p00 1.2e-4 \
-        mc_misses_1p00 0 ratio_d8_0p47 1.0 ratio_d7_0p47 0.95 ratio_offset_0p47 1.1 margin_0p47 1.8 \
-        predicted_miss_0p47 3e-3 mc_misses_0p47 1 mc_samples 60 sweep [list \
-        {point 1 scale 0.5 area_um2 120.2 cell_pass 1 margin_1p00 2.1 margin_0p47 1.5} \
-        {point 2 scale 3 area_um2 135 cell_pass 0 margin_1p00 -1.9 margin_0p47 -2.0}]
+    set entry {ratio_d8 1.1 ratio_d7 0.9 ratio_offset 1.05 margin 2.5 limit one_low predicted_miss 1.2e-4
+        margin_larger 2.2 limit_larger one_low predicted_miss_larger 2.9e-4 mc_misses 0 e8 0.02 e7 -0.019}
+    set points {}
+    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+        foreach label {1p00 0p38} {
+            dict set points $corner $label $entry
+        }
+    }
+    dict create ratio_limits {0.7 1.4} target_margin 2.0 mc_samples 60 sweep_corner typ_1p20V_25C \
+        points $points first_point 1 sweep [list \
+        {point 1 scale 0.5 area_um2 120.2 cell_pass 1 margin_1p00 2.1 margin_0p38 2.05} \
+        {point 2 scale 3 area_um2 135 cell_pass 0 margin_1p00 -1.9 margin_0p38 -2.0}]
 }
 
 proc caBudgetTest::sample {ys} {
@@ -453,7 +460,7 @@ test ca_budget-10.2 {a garbled result file fails} -body {
 
 test ca_budget-10.3 {a result file without a number for a key fails} -body {
     cabudget::read_summary [caBudgetTest::case ca_budget_result_nomargin.tcl]
-} -returnCodes error -match glob -result {budget result *ca_budget_result_nomargin.tcl gives no number for margin_1p00: high}
+} -returnCodes error -match glob -result {budget result *ca_budget_result_nomargin.tcl gives no number for margin at slow_1p08V_125C 0p38: high}
 
 test ca_budget-10.4 {a sweep point without its whole-cell check fails} -body {
     cabudget::read_summary [caBudgetTest::case ca_budget_result_nocheck.tcl]
@@ -464,14 +471,18 @@ test ca_budget-10.5 {a missing result file fails} -body {
 } -returnCodes error -match glob -result {budget result not found: *ca_budget_result_none.tcl}
 
 test ca_budget-10.6 {comb scales become keys} -body {
-    list [cabudget::scale_label 1.0] [cabudget::scale_label 0.47]
-} -result {1p00 0p47}
+    list [cabudget::scale_label 1.0] [cabudget::scale_label 0.38]
+} -result {1p00 0p38}
+
+test ca_budget-10.7 {a result file without one corner and comb scale fails} -body {
+    cabudget::read_summary [caBudgetTest::case ca_budget_result_nopoint.tcl]
+} -returnCodes error -match glob -result {budget result *ca_budget_result_nopoint.tcl has no point slow_1p08V_125C 0p38}
 
 # SWEEP ORDER
 
 proc caBudgetTest::point {index margin1 margin2 pass} {
     dict create index $index pass $pass budgets [dict create 1.0 [dict create budget [dict create margin $margin1]] \
-        0.47 [dict create budget [dict create margin $margin2]]]
+        0.38 [dict create budget [dict create margin $margin2]]]
 }
 
 test ca_budget-12.1 {the first point must reach the target at both comb scales} -body {
@@ -486,6 +497,158 @@ test ca_budget-12.2 {a point that fails its whole-cell check is passed over} -bo
 test ca_budget-12.3 {no point at the target gives none} -body {
     cabudget::first_point [list [caBudgetTest::point 1 1.99 2.5 1] [caBudgetTest::point 2 2.5 1.99 1]]
 } -result {}
+
+# CORNERS AND JOBS
+
+test ca_budget-13.1 {the typical corner finds its mismatch section} -body {
+    cabudget::mismatch_section typ_1p20V_25C [caBudgetTest::case ca_budget_corners.lib]
+} -result mos_tt_mismatch
+
+test ca_budget-13.2 {a corner library without the slow mismatch section fails} -body {
+    cabudget::mismatch_section slow_1p08V_125C [caBudgetTest::case ca_budget_corners.lib]
+} -returnCodes error -match glob -result {corner library *ca_budget_corners.lib has no section mos_ss_mismatch}
+
+test ca_budget-13.3 {the installed corner library holds both mismatch sections} -body {
+    lmap corner $cabudget::corners {cabudget::mismatch_section $corner [cabudget::corner_library]}
+} -result {mos_tt_mismatch mos_ss_mismatch}
+
+test ca_budget-13.4 {a Monte Carlo session at the slow corner includes the slow mismatch section} -body {
+    lindex [split [cabudget::corner_include slow_1p08V_125C [caBudgetTest::case ca_budget_core.spice] 1] \n] 0
+} -result {.lib cornerMOSlv.lib mos_ss_mismatch}
+
+test ca_budget-13.5 {job names give their kind, corner, comb scale and part} -body {
+    lmap name {drawn_slow_1p08V_125C_0.38 mc_typ_1p20V_25C_1.0_3 mc_nominal_slow_1p08V_125C_1.0 point_2} {
+        cabudget::job_parts $name
+    }
+} -result {{drawn slow_1p08V_125C 0.38} {mc typ_1p20V_25C 1.0 3} {mc_nominal slow_1p08V_125C 1.0} {point 2}}
+
+test ca_budget-13.6 {an unknown job name fails} -body {
+    cabudget::job_parts mc_nokit_1.0_1
+} -returnCodes error -result {unknown job mc_nokit_1.0_1}
+
+test ca_budget-13.7 {every corner and comb scale gets a budget and three sessions after it, the sweep one corner} -body {
+    set jobs [cabudget::job_list]
+    set out {}
+    foreach {name prerequisites} $jobs {
+        lassign [cabudget::job_parts $name] kind
+        dict incr out $kind
+    }
+    list $out [dict get $jobs mc_slow_1p08V_125C_0.38_2] [dict get $jobs mc_nominal_typ_1p20V_25C_1.0] \
+        [dict get $jobs point_1]
+} -result {{drawn 4 mc 12 point 3 mc_nominal 4} drawn_slow_1p08V_125C_0.38 drawn_typ_1p20V_25C_1.0 {}}
+
+test ca_budget-13.8 {each corner draws from seeds of its own} -body {
+    list [cabudget::mc_seed typ_1p20V_25C 1] [cabudget::mc_seed typ_1p20V_25C 3] [cabudget::mc_seed slow_1p08V_125C 1]
+} -result {1862 1864 1962}
+
+test ca_budget-13.9 {four jobs at once unless CA_BUDGET_JOBS says otherwise} -body {
+    list [cabudget::job_limit {}] [cabudget::job_limit {CA_BUDGET_JOBS 8}] [cabudget::job_limit {CA_BUDGET_JOBS 1}]
+} -result {4 8 1}
+
+test ca_budget-13.10 {no job at once fails} -body {
+    cabudget::job_limit {CA_BUDGET_JOBS 0}
+} -returnCodes error -result {CA_BUDGET_JOBS must be a whole number of at least 1: 0}
+
+test ca_budget-13.11 {a garbled job count fails} -body {
+    cabudget::job_limit {CA_BUDGET_JOBS 4x}
+} -returnCodes error -result {CA_BUDGET_JOBS must be a whole number of at least 1: 4x}
+
+# SIGMA FILE
+
+proc caBudgetTest::sigmas_read {name} {
+    cabudget::read_sigmas [case $name]
+}
+
+# The budget data that sigma_dict reads: hand sigmas under drawn, Monte
+# Carlo sigmas under monte_carlo, at every corner and comb scale.
+proc caBudgetTest::sigma_data {} {
+    set data {}
+    set value 0.001
+    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+        foreach k {1.0 0.38} {
+            foreach hand {sigma8 sigma7 sigma_offset} {
+                dict set data drawn $corner $k budget $hand [set value [expr {$value + 0.0001}]]
+            }
+            foreach name {d8 d7 offset} {
+                dict set data monte_carlo $corner $k comparisons $name sigma [set value [expr {$value + 0.0001}]]
+            }
+        }
+    }
+    return $data
+}
+
+test ca_budget-14.1 {the sigma file reads back as written, its first line a comment naming the commit} -body {
+    set path [file join $caBudgetTest::root build tests ca_budget_sigmas.tcl]
+    set sigmas [cabudget::sigma_dict [caBudgetTest::sigma_data]]
+    ngspice::write_file $path [cabudget::sigma_text $sigmas "0123abc with uncommitted changes"]\n
+    set lines [split [ngspice::read_file $path "sigma file"] \n]
+    list [lindex $lines 0] [lindex $lines 1] [expr {[cabudget::read_sigmas $path] eq $sigmas}] \
+        [llength [lsearch -all -glob $lines {dict set sigmas *}]]
+} -result {{# Generated by char/ca_budget.tcl (make ca-budget) on commit 0123abc with uncommitted changes. Do not edit this file.} {dict set sigmas typ_1p20V_25C 1.00 hand d8 0.0011} 1 28}
+
+test ca_budget-14.2 {a sigma file without a corner and comb scale fails} -body {
+    caBudgetTest::sigmas_read ca_budget_sigmas_nopoint.tcl
+} -returnCodes error -match glob -result {sigma file *ca_budget_sigmas_nopoint.tcl has no hand d8 at slow_1p08V_125C k = 0.38}
+
+test ca_budget-14.3 {a sigma file without a sample count fails} -body {
+    caBudgetTest::sigmas_read ca_budget_sigmas_nosamples.tcl
+} -returnCodes error -match glob -result {sigma file * has no monte_carlo samples at slow_1p08V_125C k = 1.00}
+
+test ca_budget-14.4 {a garbled sigma fails} -body {
+    caBudgetTest::sigmas_read ca_budget_sigmas_garbled.tcl
+} -returnCodes error -match glob -result {line 7 of *ca_budget_sigmas_garbled.tcl gives no sigma: 0.00x3}
+
+test ca_budget-14.5 {a garbled line fails} -body {
+    caBudgetTest::sigmas_read ca_budget_sigmas_badline.tcl
+} -returnCodes error -match glob -result {cannot parse line 10 of *: dict set sigmas typ_1p20V_25C 0.4 hand d7 0.0024}
+
+test ca_budget-14.6 {a missing sigma file fails} -body {
+    caBudgetTest::sigmas_read ca_budget_sigmas_none.tcl
+} -returnCodes error -match glob -result {sigma file not found: *ca_budget_sigmas_none.tcl}
+
+# Offset 5 mV by hand against 4.5 by Monte Carlo, d7 3.5 against 3: the
+# hand sigmas, sqrt(5^2 + 3.5^2) = 6.1033 mV.
+test ca_budget-14.7 {the combined sigma takes the hand values where they are larger} -body {
+    set sigmas [caBudgetTest::sigmas_read ca_budget_sigmas.tcl]
+    format %.4f [expr {[cabudget::sigma $sigmas typ_1p20V_25C 1.0 a_low] * 1e3}]
+} -result 6.1033
+
+# Offset 6 mV by Monte Carlo against 4 by hand, d8 3 against 2: the Monte
+# Carlo sigmas, sqrt(6^2 + 3^2) = 6.7082 mV.
+test ca_budget-14.8 {the combined sigma takes the Monte Carlo values where they are larger} -body {
+    set sigmas [caBudgetTest::sigmas_read ca_budget_sigmas.tcl]
+    format %.4f [expr {[cabudget::sigma $sigmas slow_1p08V_125C 0.38 all_high] * 1e3}]
+} -result 6.7082
+
+# The offset by hand (5 mV) and d8 by Monte Carlo (4 mV) give 6.4031 mV,
+# above both sources' own sums of 5.8310 and 6.0208 mV.
+test ca_budget-14.9 {each term takes its own larger value before they are combined} -body {
+    set sigmas [caBudgetTest::sigmas_read ca_budget_sigmas.tcl]
+    format %.4f [expr {[cabudget::sigma $sigmas typ_1p20V_25C 1.00 all_high] * 1e3}]
+} -result 6.4031
+
+test ca_budget-14.10 {a comb scale without sigmas fails} -body {
+    cabudget::sigma [caBudgetTest::sigmas_read ca_budget_sigmas.tcl] typ_1p20V_25C 0.47 all_high
+} -returnCodes error -result {no sigmas at typ_1p20V_25C k = 0.47}
+
+test ca_budget-14.11 {an unknown vector fails} -body {
+    cabudget::sigma [caBudgetTest::sigmas_read ca_budget_sigmas.tcl] typ_1p20V_25C 1.0 b_low
+} -returnCodes error -result {vector must be all_high or a_low: b_low}
+
+# e8 19.2 mV over 6.4031 and -e7 18.3 mV over 6.1033: 2.9985 and 2.9984.
+test ca_budget-14.12 {the margins on the larger sigmas are e8 and e7 over the combined sigmas} -body {
+    set sigmas [caBudgetTest::sigmas_read ca_budget_sigmas.tcl]
+    set budget [cabudget::larger_budget $sigmas typ_1p20V_25C 1.0 0.0192 -0.0183 8]
+    list [format %.4f [dict get $budget m8]] [format %.4f [dict get $budget m7]] [dict get $budget limit]
+} -result {2.9985 2.9984 one_low}
+
+test ca_budget-14.13 {a clean work tree gives the bare hash} -body {
+    list [cabudget::commit_label a3c9b67 ""] [cabudget::commit_label a3c9b67 " M char/ca_budget.tcl\n"]
+} -result {a3c9b67 {a3c9b67 with uncommitted changes}}
+
+test ca_budget-14.14 {a hash that git did not give fails} -body {
+    cabudget::commit_label "fatal: not a git repository" ""
+} -returnCodes error -result {not a commit hash: fatal: not a git repository}
 
 # DECKS
 

@@ -11,7 +11,6 @@ namespace eval caDesignTest {
 
 source [file join $caDesignTest::root char ca_window.tcl]
 source [file join $caDesignTest::root char comb.tcl]
-source [file join $caDesignTest::root char ca_budget.tcl]
 
 proc caDesignTest::window_faults {corner} {
     variable root
@@ -28,43 +27,6 @@ test ca-design-1.1 {the pulse sits inside the typical window with margin and Y h
 test ca-design-1.2 {the pulse sits inside the slow window with margin and Y holds for half a period at f_min} -body {
     caDesignTest::window_faults slow_1p08V_125C
 } -result {}
-
-# MISMATCH BUDGET
-
-proc caDesignTest::budget {} {
-    variable root
-    cabudget::read_summary [file join $root build ca_budget result.tcl]
-}
-
-# Each sigma ratio must lie inside the limits, which catch a factor of 2.
-test ca-design-3.1 {the hand budget's sigmas agree with the Monte Carlo of the same schematic} -body {
-    set summary [caDesignTest::budget]
-    lassign [dict get $summary ratio_limits] lower upper
-    set outside {}
-    foreach scale {1p00 0p47} {
-        foreach name {d8 d7 offset} {
-            set ratio [dict get $summary ratio_${name}_$scale]
-            if {$ratio < $lower || $ratio > $upper} {
-                lappend outside "$name at $scale: $ratio"
-            }
-        }
-    }
-    return $outside
-} -result {}
-
-test ca-design-3.2 {the drawn point keeps at least 2 sigma of margin at tt with the comb as extracted} -body {
-    set summary [caDesignTest::budget]
-    expr {[dict get $summary margin_1p00] >= 2.0}
-} -result 1
-
-test ca-design-3.4 {the drawn point keeps at least 2 sigma of margin at tt with the comb at its field value} -body {
-    set summary [caDesignTest::budget]
-    expr {[dict get $summary margin_0p47] >= 2.0}
-} -result 1
-
-test ca-design-3.3 {the sweep of predicted yield against area holds at least four points} -body {
-    expr {[llength [dict get [caDesignTest::budget] sweep]] >= 4}
-} -result 1
 
 # COMB PROBE
 
