@@ -11,13 +11,13 @@ LAYOUT_PROCS := $(wildcard layout/*.tcl)
 MAGS := $(DRAWN:%=$(BUILD)/mag/%.mag)
 LEFS := $(DRAWN:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report kit-path kit-cells signoff test comb comb-check ca-fmin ca-window ca-scale ca-budget
+.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report kit-path kit-cells signoff test comb comb-check ca-fmin ca-window ca-scale ca-budget ca-names ca-comb ca-imbalance ca-imbalance-bench ca-margins ca-trim
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views signoff
 
-views: template schematics layout lef extract lib verilog lib-report kit-path kit-cells block sizing comb ca-fmin ca-window ca-scale ca-budget
+views: template schematics layout lef extract lib verilog lib-report kit-path kit-cells block sizing comb ca-fmin ca-window ca-scale ca-names ca-comb ca-imbalance ca-margins
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must point at a folder holding ihp-sg13g2" >&2; exit 1; }
@@ -108,30 +108,87 @@ $(BUILD)/ca_window/%/result.tcl: char/ca_window.tcl benches/ca_window.sp $(NGSPI
 	tclsh char/ca_window.tcl run $*
 
 # COMB SCALE
-# Each design and corner is one ngspice session, so make -j runs them side
-# by side. drawn is the schematic, and every other design replaces its
-# subcircuits with those of benches/probes/ca_DESIGN.spice. The build runs
-# the schematic and the circuit as first sized, and the other designs tried
-# run with CA_DESIGNS="drawn sense_inverter replica replica_fingers replica_latch".
-CA_DESIGNS ?= drawn sense_inverter
+# Only the comb couplings are scaled, on the schematic and on the extracted
+# cell. Each design and corner is one job of margin bisections, so make -j
+# runs them side by side. The designs set aside keep the sign-based range of
+# the earlier bench and run on request with
+# CA_DESIGNS="drawn sense_inverter replica replica_fingers replica_latch".
+CA_SCALE_DESIGNS := schematic extracted
+CA_DESIGNS ?=
+CA_NAMED := $(BUILD)/ca_names/$(CA).spice
+CA_PLAN := $(BUILD)/comb/$(CA).plan
+CA_ENGINE := char/ca_extracted.tcl char/ca_budget.tcl char/netlist.tcl benches/ca_mc.sp $(NGSPICE_LAYER)
 
-ca-scale: $(foreach design,$(CA_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/range.tcl))
-	tclsh char/ca_scale.tcl report $(CA_DESIGNS)
+ca-scale: $(foreach design,$(CA_SCALE_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/margins.tcl)) \
+  $(foreach design,$(CA_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/range.tcl))
+	tclsh char/ca_scale.tcl report $(CA_SCALE_DESIGNS) $(if $(CA_DESIGNS),--sign $(CA_DESIGNS))
+
+$(BUILD)/ca_scale/schematic/%/margins.tcl: char/ca_scale.tcl $(CA_ENGINE) $(CA_NETLIST) \
+  tests/cases/ca_extracted_schematic.plan reports/ca_sigmas.tcl
+	tclsh char/ca_scale.tcl margins schematic $*
+
+$(BUILD)/ca_scale/extracted/%/margins.tcl: char/ca_scale.tcl $(CA_ENGINE) $(CA_NAMED) $(CA_PLAN) reports/ca_sigmas.tcl
+	tclsh char/ca_scale.tcl margins extracted $*
 
 $(BUILD)/ca_scale/%/range.tcl: char/ca_scale.tcl char/ca_window.tcl benches/ca_scale.sp $(NGSPICE_LAYER) \
   $(CA_NETLIST) $(wildcard benches/probes/ca_*.spice)
 	tclsh char/ca_scale.tcl run $(subst /, ,$*)
 
 # MISMATCH BUDGET
+# A study of the schematic before layout. It is left out of views, and so
+# out of CI, because the runs on the extracted cell now answer its question.
 # The pulse width comes from the window results and the comb density from
-# the probe's extraction. tests/ca_design.test judges the result file.
+# the probe's extraction. tests/study/ca_budget_result.test judges the result
+# file after every run. CA_BUDGET_JOBS is the number of jobs at once.
+CA_BUDGET_JOBS ?= 4
 
 ca-budget: $(BUILD)/ca_budget/result.tcl
+	tclsh tests/study/run.tcl tests/study/ca_budget_result.test
 
 $(BUILD)/ca_budget/result.tcl: char/ca_budget.tcl char/ca_window.tcl char/ca_scale.tcl char/comb.tcl benches/ca_levels.sp \
   benches/ca_mc.sp $(NGSPICE_LAYER) tech/template.tcl $(CA_NETLIST) \
   $(CORNERS:%=$(BUILD)/ca_window/%/result.tcl) $(BUILD)/extracted/$(COMB).spice
-	tclsh char/ca_budget.tcl
+	CA_BUDGET_JOBS=$(CA_BUDGET_JOBS) tclsh char/ca_budget.tcl
+
+# ACCUMULATION CELL AFTER EXTRACTION
+# LVS cannot tell the replica branches apart, so the extracted netlist keeps
+# layout names for their plates and drains. A copy names them from the
+# devices, and the checks of the combs and of CL against CR read it. The
+# layout script writes the comb plan beside the cell.
+ca-names: $(BUILD)/ca_names/$(CA).spice
+
+$(BUILD)/comb/$(CA).plan: $(BUILD)/mag/$(CA).mag
+
+$(BUILD)/ca_names/$(CA).spice: char/ca_names.tcl $(BUILD)/extracted/$(CA).spice $(BUILD)/comb/$(CA).plan
+	tclsh char/ca_names.tcl
+
+# The comb check and the imbalance check exit 1 when a figure misses and 2
+# when they cannot run. Their verdicts are judged in tests/ca_comb_cell.test
+# and tests/ca_imbalance_cell.test, where a known miss is listed.
+ca-comb: $(CA_NAMED) $(CA_NETLIST) comb
+	tclsh char/ca_comb.tcl; test $$? -le 1
+
+ca-imbalance: $(CA_NAMED) $(CA_PLAN)
+	tclsh char/ca_imbalance.tcl check; test $$? -le 1
+
+# The sensitivity bench behind the imbalance limits costs about two
+# core-hours, so it runs on request and writes reports/ca_imbalance_limits.tcl.
+ca-imbalance-bench: $(CA_NAMED) $(CA_PLAN) char/ca_imbalance.tcl $(CA_ENGINE) reports/ca_sigmas.tcl
+	tclsh char/ca_imbalance.tcl bench extracted
+
+# Effective margins at tt and ss, k = 1.0 and 0.38, with the wiring as
+# extracted and halved. The half-comb trim runs on request and its runs
+# join the report.
+ca-margins: $(BUILD)/ca_margins/result.tcl
+
+$(BUILD)/ca_margins/result.tcl: $(CA_ENGINE) $(CA_NETLIST) tests/cases/ca_extracted_schematic.plan \
+  $(CA_NAMED) $(CA_PLAN) reports/ca_sigmas.tcl
+	tclsh char/ca_extracted.tcl margins
+
+ca-trim: $(BUILD)/ca_margins/result.tcl
+	tclsh char/ca_extracted.tcl trim extracted 1 split
+	tclsh char/ca_extracted.tcl trim extracted 0.5 split
+	tclsh char/ca_extracted.tcl report
 
 # CHARACTERISATION
 # One ngspice session per cell, pin and corner, after the corner's

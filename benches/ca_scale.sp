@@ -1,5 +1,8 @@
 UNSTAK_NAND8_CA_X1 decision against the scale of its combs
 
+* The sign-based range of the designs set aside runs on this deck. The
+* margins against k of the schematic and the extracted cell run on the
+* Monte Carlo deck instead, through char/ca_extracted.tcl.
 * char/ca_scale.tcl writes corner.inc into the run folder. It holds the
 * corner's model section, temperature, vdd and a copy of the netlist in
 * which every capacitor is multiplied by kcomb.

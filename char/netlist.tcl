@@ -184,3 +184,121 @@ proc netlist::map_capacitors {text command} {
     }
     join $lines \n
 }
+
+# FLATTENING
+
+# One subcircuit with the top cell's ports, in the form of an extraction:
+# nets below the top named by their instance path joined with "_"
+# (xcore_xbranch_a_PLATE), transistors renumbered X0, X1, ..., and every
+# capacitor, its value times its m, a line "Cw<n> NET1 NET2 <farads>".
+proc netlist::flat_text {text top} {
+    set subcircuits [subcircuits $text]
+    set headers {}
+    foreach line [ngspice::logical_lines $text] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $fields 0] .subckt]} {
+            dict set headers [string tolower [lindex $fields 1]] [lrange $fields 2 end]
+        }
+    }
+    set key [string tolower $top]
+    if {![dict exists $subcircuits $key]} {
+        error "subcircuit $top not found in the netlist"
+    }
+    set ports [dict get $headers $key]
+    set nets {}
+    foreach port $ports {
+        dict set nets [string tolower $port] $port
+    }
+    lassign [flat_lines $subcircuits $headers $key {} $nets 0] devices capacitors
+    set lines [list "* $top, flattened from its schematic netlist" ".subckt $top [join $ports]"]
+    set index 0
+    foreach device $devices {
+        lassign $device kind fields
+        lappend lines [join [concat [list [string toupper $kind]$index] $fields]]
+        incr index
+    }
+    set index 0
+    foreach capacitor $capacitors {
+        lassign $capacitor first second farads
+        lappend lines "Cw$index $first $second [format %.6g $farads]"
+        incr index
+    }
+    lappend lines ".ends $top"
+    return [join $lines \n]\n
+}
+
+# nets maps each formal port, in lower case, to the net of the flat text
+proc netlist::flat_lines {subcircuits headers name path nets depth} {
+    if {$depth > 8} {
+        error "subcircuits nest too deep at $path"
+    }
+    set devices {}
+    set capacitors {}
+    foreach line [dict get $subcircuits $name] {
+        set fields [regexp -all -inline {\S+} $line]
+        set instance [lindex $fields 0]
+        set kind [string tolower [string index $instance 0]]
+        if {$kind eq "c"} {
+            lassign [capacitor_fields $line] first second farads
+            lappend capacitors [list [flat_net $nets $path $first] [flat_net $nets $path $second] $farads]
+            continue
+        }
+        if {$kind ne "x" && $kind ne "m"} {
+            error "cannot flatten element of $name: $line"
+        }
+        lassign [instance_fields $line] nodes model
+        set mapped [lmap node $nodes {flat_net $nets $path $node}]
+        set lower [string tolower $model]
+        if {$kind eq "x" && [dict exists $subcircuits $lower]} {
+            set formal [dict get $headers $lower]
+            if {[llength $formal] != [llength $mapped]} {
+                error "$instance connects [llength $mapped] nets to the [llength $formal] ports of $model"
+            }
+            set inner {}
+            foreach port $formal net $mapped {
+                dict set inner [string tolower $port] $net
+            }
+            lassign [flat_lines $subcircuits $headers $lower $path${instance}_ $inner [expr {$depth + 1}]] \
+                below belowCapacitors
+            lappend devices {*}$below
+            lappend capacitors {*}$belowCapacitors
+        } else {
+            lappend devices [list $kind [concat $mapped [lrange $fields [expr {[llength $nodes] + 1}] end]]]
+        }
+    }
+    list $devices $capacitors
+}
+
+# Node 0 is global; every other net is a port or local to its instance.
+proc netlist::flat_net {nets path net} {
+    if {$net eq "0"} {
+        return 0
+    }
+    set key [string tolower $net]
+    if {[dict exists $nets $key]} {
+        return [dict get $nets $key]
+    }
+    return $path$net
+}
+
+# both nodes and the value in farads, times m
+proc netlist::capacitor_fields {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    set name [lindex $fields 0]
+    if {[llength $fields] < 4 || [string match *=* [lindex $fields 3]]} {
+        error "capacitor $name has no value"
+    }
+    if {[catch {ngspice::value [lindex $fields 3]} value] || $value <= 0} {
+        error "cannot parse the value of capacitor $name: [lindex $fields 3]"
+    }
+    foreach field [lrange $fields 4 end] {
+        if {![regexp -nocase {^m=(.*)$} $field -> text]} {
+            error "cannot parse capacitor line: $line"
+        }
+        if {[catch {ngspice::value $text} multiplier] || $multiplier <= 0} {
+            error "cannot parse m of capacitor $name: $text"
+        }
+        set value [expr {$value * $multiplier}]
+    }
+    list [lindex $fields 1] [lindex $fields 2] $value
+}

@@ -71,6 +71,21 @@ proc ngspice::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
+# Folder of the reports that the benches of the extracted cells write,
+# from UNSTAK_REPORTS (relative to root), else root/reports. CI points it
+# into build/, because these reports name their run and would otherwise
+# change committed files.
+proc ngspice::report_folder {root {environment {}}} {
+    if {![dict exists $environment UNSTAK_REPORTS]} {
+        return [file join $root reports]
+    }
+    set folder [dict get $environment UNSTAK_REPORTS]
+    if {[string trim $folder] eq ""} {
+        error "UNSTAK_REPORTS is set but empty"
+    }
+    file join $root $folder
+}
+
 proc ngspice::model_folder {} {
     file join [pdk_root] ihp-sg13g2 libs.tech ngspice models
 }

@@ -7,7 +7,7 @@ namespace eval caScaleTest {
     variable cases [file join $root tests cases]
 }
 
-source [file join $caScaleTest::root char ca_scale.tcl]
+source [file join $caScaleTest::root char ca_extracted.tcl]
 
 # A cell that works for scales from low to high.
 proc caScaleTest::window {low high scale} {
@@ -122,23 +122,145 @@ test ca-scale-4.9 {a run that returns no level of Y fails} -setup {
     rename ::ngspice::plain_session_case ::ngspice::session_case
 } -returnCodes error -result {no level of Y in case 0.5/all}
 
-# THE SCHEMATIC
-# The comb-scale runs of make ca-scale on the schematic as it stands.
+# POINTS AND MARGIN RESULTS
 
-proc caScaleTest::schematic_range {} {
-    set ranges {}
-    foreach corner [corners::names] {
-        dict set ranges $corner [cascale::read_result [file join $cascale::run drawn $corner range.tcl]]
-    }
-    cascale::common_range $ranges
+proc caScaleTest::case {name} {
+    variable cases
+    file join $cases $name
 }
 
-test ca-scale-5.1 {the schematic decides correctly for every comb scale from 0.38 to 1.0 at both corners} -body {
-    set range [caScaleTest::schematic_range]
-    if {![cascale::covers $range $cascale::required]} {
-        error "it decides correctly from k [format %.3f [lindex $range 0]] to [format %.3f [lindex $range 1]]"
+proc caScaleTest::sigmas {} {
+    cabudget::read_sigmas [case ca_margins_sigmas.tcl]
+}
+
+# Rows of one corner's margins as read_margins returns them, every worst
+# margin from the given e8 and e7 at each k
+proc caScaleTest::result {corner rows} {
+    dict create header [dict create design schematic corner $corner points [lmap row $rows {lindex $row 0}]] rows $rows
+}
+
+test ca-scale-6.1 {a point list with a garbled entry fails} -body {
+    cascale::parse_points {0.05 0.2x 0.38 1.0}
+} -returnCodes error -result {comb scale point 0.2x is not a positive number}
+
+test ca-scale-6.2 {a point list without an end of the requirement, or with a point twice, fails} -body {
+    list [catch {cascale::parse_points {0.05 0.5 1.0}} one] $one [catch {cascale::parse_points {0.38 1.0 1}} two] $two
+} -result {1 {the comb scale points lack k = 0.38, an end of the requirement} 1 {comb scale point 1 appears twice}}
+
+test ca-scale-6.3 {the points come in rising order, from CA_SCALE_POINTS when it is set} -body {
+    list [cascale::point_list {CA_SCALE_POINTS {1.0 0.05 0.38}}] [llength [cascale::point_list {}]] \
+        [catch {cascale::point_list {CA_SCALE_POINTS {0.38 1.0 -2}}} message] $message
+} -result {{0.05 0.38 1} 6 1 {comb scale point -2 is not a positive number}}
+
+test ca-scale-6.4 {the margin table of one corner reads with every listed point} -body {
+    set result [cascale::read_margins [caScaleTest::case ca_scale_margins.tcl]]
+    list [dict get $result header design] [llength [dict get $result rows]] [lindex [dict get $result rows] 5]
+} -result {schematic 9 {1 0.0205664 -0.0190429}}
+
+test ca-scale-6.5 {a missing margin table fails} -body {
+    cascale::read_margins [caScaleTest::case ca_scale_margins_none.tcl]
+} -returnCodes error -match glob -result {comb scale margins not found: *ca_scale_margins_none.tcl}
+
+test ca-scale-6.6 {a margin table short of a listed point fails} -body {
+    cascale::read_margins [caScaleTest::case ca_scale_margins_short.tcl]
+} -returnCodes error -match glob -result {no point at k = 0.7 in *ca_scale_margins_short.tcl}
+
+test ca-scale-6.7 {a margin table with a garbled point fails} -body {
+    cascale::read_margins [caScaleTest::case ca_scale_margins_garbled.tcl]
+} -returnCodes error -match glob -result {cannot read line 14 of *ca_scale_margins_garbled.tcl: point 0.5 0.0178}
+
+test ca-scale-6.8 {a margin table with a point that its list lacks, or without its enable, fails} -body {
+    set path [file join $caScaleTest::root build tests ca_scale_margins.tcl]
+    set text [ngspice::read_file [caScaleTest::case ca_scale_margins.tcl] case]
+    ngspice::write_file $path "${text}point 3 0.022 -0.0175\n"
+    set one [list [catch {cascale::read_margins $path} message] $message]
+    ngspice::write_file $path [string map {"enable 2.346414e-09\n" ""} $text]
+    lappend one [catch {cascale::read_margins $path} message] $message
+} -match glob -result {1 {*ca_scale_margins.tcl gives points that its list of points lacks} 1 {no enable in *ca_scale_margins.tcl}}
+
+# SIGMAS AND THE K RANGE
+
+test ca-scale-7.1 {at a budget's comb scale its own sigma counts, between them the larger, outside them the nearer, marked} -body {
+    set sigmas [caScaleTest::sigmas]
+    set inside [cascale::sigma_at $sigmas typ_1p20V_25C 0.7]
+    set low [cascale::sigma_at $sigmas typ_1p20V_25C 0.05]
+    set high [cascale::sigma_at $sigmas typ_1p20V_25C 4]
+    list [format %.4g [dict get $inside sigma8]] [format %.4g [dict get $inside sigma7]] [dict get $inside outside] \
+        [format %.4g [dict get $low sigma8]] [dict get $low outside] [format %.4g [dict get $high sigma8]] \
+        [dict get $high outside] [format %.4g [dict get [cascale::sigma_at $sigmas typ_1p20V_25C 1] sigma8]]
+} -result {0.00653 0.006485 0 0.00653 1 0.005 1 0.005}
+
+test ca-scale-7.2 {the worst margin at each k is the least over both corners, whichever corner that is} -body {
+    set sigmas [caScaleTest::sigmas]
+    set typ [caScaleTest::result typ_1p20V_25C {{0.38 0.0201 -0.0201} {1 0.0200 -0.0200}}]
+    set slow [caScaleTest::result slow_1p08V_125C {{0.38 0.0134 -0.0201} {1 0.0200 -0.0195}}]
+    set one [cascale::margin_rows [dict create typ_1p20V_25C $typ slow_1p08V_125C $slow] $sigmas]
+    set two [cascale::margin_rows [dict create slow_1p08V_125C $slow typ_1p20V_25C $typ] $sigmas]
+    list [format %.3f [dict get $one worst 0.38]] [format %.3f [dict get $two worst 0.38]] \
+        [format %.3f [dict get $one worst 1]] [format %.3f [dict get $two worst 1]]
+} -result {1.998 1.998 2.945 2.945}
+
+test ca-scale-7.3 {the k range ends at the last listed point that reaches the target, just inside and just past} -body {
+    list [cascale::margin_range {0.05 2.9 0.2 3.001 0.38 3.4 1 3.5 2 3.2 4 2.999} 3.0] \
+        [cascale::margin_range {0.05 3.1 0.38 3.4 1 3.5 4 3.0} 3.0]
+} -result {{0.2 2 0 0} {0.05 4 1 1}}
+
+test ca-scale-7.4 {a design short of the target at k = 1 has no range, and the requirement is judged on the range} -body {
+    list [cascale::margin_range {0.38 3.4 1 2.999 4 3.2} 3.0] \
+        [cascale::range_text drawn {0.38 1 0 0}] [cascale::range_text drawn {0.5 4 0 1}] \
+        [cascale::range_text drawn {1 1 0 0}]
+} -result {{} {- drawn: from k = 0.38 to 1 among the listed points, so the requirement (k from 0.38 to 1.0) is met.} {- drawn: from k = 0.5 to 4 or more among the listed points, so the requirement (k from 0.38 to 1.0) is not met.} {- drawn: only at k = 1 among the listed points, so the requirement (k from 0.38 to 1.0) is not met.}}
+
+test ca-scale-7.5 {the report gives every point with its sigma basis, the k range and the designs set aside} -body {
+    set result [cascale::read_margins [caScaleTest::case ca_scale_margins.tcl]]
+    set sigmaFile [caext::read_sigma_file [caScaleTest::case ca_margins_sigmas.tcl]]
+    set margins [dict create {schematic typ_1p20V_25C} $result {schematic slow_1p08V_125C} $result]
+    set text [cascale::report_text $margins $sigmaFile {sense_inverter {typ_1p20V_25C {low 0.859 high 1.103 low_open 0 high_open 0 empty 0}}}]
+    list [regexp -line {^\| 0.05 \| 3.50 \| 0.54 \(\*\) \| -5.70 \| 0.88 \(\*\) \|} $text] \
+        [regexp -line {^\| 1 \| 20.57 \| 4.11 \| -19.04 \| 3.28 \| 20.57 \| 3.13 \| -19.04 \| 2.88 \| \*\*no\*\* \|$} $text] \
+        [regexp -line {^- schematic: k = 1 falls short of the target, so no k range is stated\.$} $text] \
+        [regexp -line {^\| sense_inverter \| typ_1p20V_25C \| 0.859 \| 1.103 \|$} $text] \
+        [regexp {The margin runs took 8.4 core-minutes} $text]
+} -result {1 1 1 1 1}
+
+test ca-scale-7.6 {a report without one corner of a design fails} -body {
+    set result [cascale::read_margins [caScaleTest::case ca_scale_margins.tcl]]
+    cascale::report_text [dict create {schematic typ_1p20V_25C} $result] \
+        [caext::read_sigma_file [caScaleTest::case ca_margins_sigmas.tcl]] {}
+} -returnCodes error -result {no margins of schematic at slow_1p08V_125C}
+
+# THE DESIGNS
+# The margin runs of make ca-scale on the schematic and on the extracted
+# cell, against the budget's sigma file.
+
+proc caScaleTest::design_range {design} {
+    set sigmas [dict get [caext::read_sigma_file [caext::sigma_path [array get ::env]]] sigmas]
+    set results {}
+    foreach corner [corners::names] {
+        dict set results $corner [cascale::read_margins [cascale::margins_path $design $corner]]
+    }
+    cascale::margin_range [dict get [cascale::margin_rows $results $sigmas] worst] $cascale::target
+}
+
+proc caScaleTest::judge {design} {
+    set range [design_range $design]
+    if {![llength $range]} {
+        error "k = 1 falls short of $cascale::target sigma"
+    }
+    lassign $range low high
+    lassign $cascale::required from to
+    if {$low > $from || $high < $to} {
+        error "it reaches $cascale::target sigma from k $low to $high"
     }
     return covered
+}
+
+test ca-scale-5.1 {the schematic's margins reach 3 sigma at both corners from k = 0.38 to 1.0} -body {
+    caScaleTest::judge schematic
+} -result covered
+
+test ca-scale-5.2 {the extracted cell's margins reach 3 sigma at both corners from k = 0.38 to 1.0} -body {
+    caScaleTest::judge extracted
 } -result covered
 
 cleanupTests

@@ -94,4 +94,16 @@ test ngspice-3.6 {a case without its copy fails} -body {
     ngspice::step_change {p {delay 1e-10}} p /half
 } -returnCodes error -match glob -result {*p/half*}
 
+test ngspice-4.1 {reports go to reports/ by default} -body {
+    ngspice::report_folder /project {}
+} -result /project/reports
+
+test ngspice-4.2 {UNSTAK_REPORTS moves them, relative to the project} -body {
+    ngspice::report_folder /project {UNSTAK_REPORTS build/reports}
+} -result /project/build/reports
+
+test ngspice-4.3 {an empty UNSTAK_REPORTS fails} -body {
+    ngspice::report_folder /project {UNSTAK_REPORTS { }}
+} -returnCodes error -result {UNSTAK_REPORTS is set but empty}
+
 cleanupTests

@@ -1,0 +1,14 @@
+* UNSTAK_NAND8_CA_X1, extracted by Magic (test case: no capacitor between the plate of xbranch_b and CL)
+.subckt UNSTAK_NAND8_CA_X1 Y CLK A B VDD VSS
+X0 xcore_xbranch_a_DRAIN A xcore_xbranch_a_PLATE VSS sg13_lv_nmos w=0.5u l=0.13u
+X1 xcore_xbranch_b_DRAIN B xcore_xbranch_b_PLATE VSS sg13_lv_nmos w=0.5u l=0.13u
+Cw0 xcore_CL xcore_xbranch_a_PLATE 1.967842e-16
+Cw1 XCORE_XBRANCH_A_PLATE xcore_cl 1.311895e-16
+Cw2 xcore_CR xcore_xreplica_1_PLATE 3.115749e-16
+Cw3 xcore_CR xcore_HIGH_PLATE 3.345331e-16
+Cw4 VSS xcore_HIGH_PLATE 2.958232e-16
+Cw5 xcore_xbranch_a_PLATE xcore_CR 9.839209e-18
+Cw6 VSS xcore_xbranch_a_PLATE 1.967842e-16
+Cw7 VSS xcore_xbranch_b_PLATE 1.967842e-16
+Cw8 xcore_CL xcore_CR 6.559473e-17
+.ends UNSTAK_NAND8_CA_X1

@@ -1,0 +1,30 @@
+# Test case: the design note's sigmas at typ_1p20V_25C, k = 1 on the 1.00 lines and k = 0.47 on the 0.38 lines, repeated at slow_1p08V_125C
+# (UNSTAK_NAND8_CA_X1 circuit design, Sizing from the mismatch budget).
+dict set sigmas typ_1p20V_25C 1.00 hand d8 0.00344
+dict set sigmas typ_1p20V_25C 1.00 hand d7 0.00341
+dict set sigmas typ_1p20V_25C 1.00 hand offset 0.00433
+dict set sigmas typ_1p20V_25C 1.00 monte_carlo d8 0.00382
+dict set sigmas typ_1p20V_25C 1.00 monte_carlo d7 0.00382
+dict set sigmas typ_1p20V_25C 1.00 monte_carlo offset 0.00490
+dict set sigmas typ_1p20V_25C 1.00 monte_carlo samples 60
+dict set sigmas typ_1p20V_25C 0.38 hand d8 0.00244
+dict set sigmas typ_1p20V_25C 0.38 hand d7 0.00239
+dict set sigmas typ_1p20V_25C 0.38 hand offset 0.00492
+dict set sigmas typ_1p20V_25C 0.38 monte_carlo d8 0.00296
+dict set sigmas typ_1p20V_25C 0.38 monte_carlo d7 0.00290
+dict set sigmas typ_1p20V_25C 0.38 monte_carlo offset 0.00584
+dict set sigmas typ_1p20V_25C 0.38 monte_carlo samples 60
+dict set sigmas slow_1p08V_125C 1.00 hand d8 0.00344
+dict set sigmas slow_1p08V_125C 1.00 hand d7 0.00341
+dict set sigmas slow_1p08V_125C 1.00 hand offset 0.00433
+dict set sigmas slow_1p08V_125C 1.00 monte_carlo d8 0.00382
+dict set sigmas slow_1p08V_125C 1.00 monte_carlo d7 0.00382
+dict set sigmas slow_1p08V_125C 1.00 monte_carlo offset 0.00490
+dict set sigmas slow_1p08V_125C 1.00 monte_carlo samples 60
+dict set sigmas slow_1p08V_125C 0.38 hand d8 0.00244
+dict set sigmas slow_1p08V_125C 0.38 hand d7 0.00239
+dict set sigmas slow_1p08V_125C 0.38 hand offset 0.00492
+dict set sigmas slow_1p08V_125C 0.38 monte_carlo d8 0.00296
+dict set sigmas slow_1p08V_125C 0.38 monte_carlo d7 0.00290
+dict set sigmas slow_1p08V_125C 0.38 monte_carlo offset 0.00584
+dict set sigmas slow_1p08V_125C 0.38 monte_carlo samples 60
