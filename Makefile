@@ -11,13 +11,13 @@ LAYOUT_PROCS := $(wildcard layout/*.tcl)
 MAGS := $(DRAWN:%=$(BUILD)/mag/%.mag)
 LEFS := $(DRAWN:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report kit-path kit-cells signoff test comb comb-check ca-fmin ca-window ca-scale ca-budget ca-names ca-comb ca-imbalance ca-imbalance-bench ca-margins ca-trim
+.PHONY: all views check-env template schematics layout extract lef lib verilog lib-report kit-path kit-cells signoff test comb comb-check ca-fmin ca-window ca-scale ca-budget ca-names ca-comb ca-imbalance ca-imbalance-bench ca-margins ca-margins-schematic ca-trim ca-scale-extracted
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views signoff
 
-views: template schematics layout lef extract lib verilog lib-report kit-path kit-cells block sizing comb ca-fmin ca-window ca-scale ca-names ca-comb ca-imbalance ca-margins
+views: template schematics layout lef extract lib verilog lib-report kit-path kit-cells block sizing comb ca-fmin ca-window ca-scale-extracted ca-names ca-comb ca-imbalance ca-margins
 
 check-env:
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must point at a folder holding ihp-sg13g2" >&2; exit 1; }
@@ -113,6 +113,11 @@ $(BUILD)/ca_window/%/result.tcl: char/ca_window.tcl benches/ca_window.sp $(NGSPI
 # runs them side by side. The designs set aside keep the sign-based range of
 # the earlier bench and run on request with
 # CA_DESIGNS="drawn sense_inverter replica replica_fingers replica_latch".
+# The schematic's sweep is a study before layout, which the extracted cell
+# now answers, so CI runs only the extracted cell, up to k = 1
+# (ca-scale-extracted). make ca-scale runs both designs at every point of
+# the bench and judges the schematic in tests/study; remove build/ca_scale
+# first where CI's points are built.
 CA_SCALE_DESIGNS := schematic extracted
 CA_DESIGNS ?=
 CA_NAMED := $(BUILD)/ca_names/$(CA).spice
@@ -122,6 +127,11 @@ CA_ENGINE := char/ca_extracted.tcl char/ca_budget.tcl char/netlist.tcl benches/c
 ca-scale: $(foreach design,$(CA_SCALE_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/margins.tcl)) \
   $(foreach design,$(CA_DESIGNS),$(CORNERS:%=$(BUILD)/ca_scale/$(design)/%/range.tcl))
 	tclsh char/ca_scale.tcl report $(CA_SCALE_DESIGNS) $(if $(CA_DESIGNS),--sign $(CA_DESIGNS))
+	tclsh tests/study/run.tcl tests/study/ca_scale_result.test
+
+ca-scale-extracted: export CA_SCALE_POINTS := 0.05 0.38 0.7 1.0
+ca-scale-extracted: $(CORNERS:%=$(BUILD)/ca_scale/extracted/%/margins.tcl)
+	tclsh char/ca_scale.tcl report extracted
 
 $(BUILD)/ca_scale/schematic/%/margins.tcl: char/ca_scale.tcl $(CA_ENGINE) $(CA_NETLIST) \
   tests/cases/ca_extracted_schematic.plan reports/ca_sigmas.tcl
@@ -177,13 +187,19 @@ ca-imbalance-bench: $(CA_NAMED) $(CA_PLAN) char/ca_imbalance.tcl $(CA_ENGINE) re
 	tclsh char/ca_imbalance.tcl bench extracted
 
 # Effective margins at tt and ss, k = 1.0 and 0.38, with the wiring as
-# extracted and halved. The half-comb trim runs on request and its runs
+# extracted and halved. The schematic's margins beside them are a study
+# before layout, which runs on request with ca-margins-schematic and is
+# judged in tests/study. The half-comb trim runs on request and its runs
 # join the report.
 ca-margins: $(BUILD)/ca_margins/result.tcl
 
-$(BUILD)/ca_margins/result.tcl: $(CA_ENGINE) $(CA_NETLIST) tests/cases/ca_extracted_schematic.plan \
-  $(CA_NAMED) $(CA_PLAN) reports/ca_sigmas.tcl
-	tclsh char/ca_extracted.tcl margins
+$(BUILD)/ca_margins/result.tcl: $(CA_ENGINE) $(CA_NAMED) $(CA_PLAN) reports/ca_sigmas.tcl
+	tclsh char/ca_extracted.tcl margins extracted
+
+ca-margins-schematic: $(CA_ENGINE) $(CA_NETLIST) tests/cases/ca_extracted_schematic.plan $(CA_NAMED) $(CA_PLAN) \
+  reports/ca_sigmas.tcl
+	tclsh char/ca_extracted.tcl margins schematic extracted
+	tclsh tests/study/run.tcl tests/study/ca_margins_result.test
 
 ca-trim: $(BUILD)/ca_margins/result.tcl
 	tclsh char/ca_extracted.tcl trim extracted 1 split

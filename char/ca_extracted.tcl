@@ -1173,6 +1173,21 @@ proc caext::read_margins {path} {
 }
 
 # Points of one design, with the verdict on the target
+# Figures of one point of a margin result where its lower margin falls
+# short of the result's target, else nothing
+proc caext::shortfall {result design corner k {kwire 1}} {
+    foreach row [dict get $result points] {
+        if {[dict get $row design] ne $design || [dict get $row corner] ne $corner
+            || [dict get $row k] != $k || [dict get $row kwire] != $kwire} continue
+        if {[dict get $row worst] >= [dict get $result target]} {
+            return {}
+        }
+        return [format "e8 %.2f mV, e7 %.2f mV, %.2f sigma, cell miss rate %.2e" [expr {[dict get $row e8] * 1e3}] \
+            [expr {[dict get $row e7] * 1e3}] [dict get $row worst] [dict get $row miss]]
+    }
+    error "no point $design $corner k = $k kwire = $kwire in the margin result"
+}
+
 proc caext::design_verdict {result design} {
     set rows [lmap row [dict get $result points] {
         if {[dict get $row design] ne $design} continue

@@ -542,6 +542,28 @@ proc cascale::margin_table {rows target corners} {
     return $lines
 }
 
+# covered when the design's margins meet the target over the whole
+# required range of k at every corner, else an error that gives its range
+proc cascale::judge {design sigmaPath} {
+    variable target
+    variable required
+    set sigmas [dict get [caext::read_sigma_file $sigmaPath] sigmas]
+    set results {}
+    foreach corner [corners::names] {
+        dict set results $corner [read_margins [margins_path $design $corner]]
+    }
+    set range [margin_range [dict get [margin_rows $results $sigmas] worst] $target]
+    if {![llength $range]} {
+        error "k = 1 falls short of $target sigma"
+    }
+    lassign $range low high
+    lassign $required from to
+    if {$low > $from || $high < $to} {
+        error "it reaches $target sigma from k $low to $high"
+    }
+    return covered
+}
+
 proc cascale::range_text {design range} {
     variable required
     if {![llength $range]} {

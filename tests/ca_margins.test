@@ -484,4 +484,14 @@ test ca-margins-6.10 {a trim result without its slopes fails} -body {
     caext::check_trim $trim result.tcl
 } -returnCodes error -result {a trim of result.tcl has no slopes of e7 at p}
 
+test ca-margins-7.1 {a point at its target has no shortfall, one just under it gives its figures} -body {
+    set row {design extracted corner typ_1p20V_25C k 1.0 kwire 1 e8 0.0186 e7 -0.0190 worst 3.0 miss 0.0027}
+    set result [dict create target 3.0 points [list $row [dict replace $row k 0.38 worst 2.999 miss 0.0028]]]
+    list [caext::shortfall $result extracted typ_1p20V_25C 1.0] [caext::shortfall $result extracted typ_1p20V_25C 0.38]
+} -result {{} {e8 18.60 mV, e7 -19.00 mV, 3.00 sigma, cell miss rate 2.80e-03}}
+
+test ca-margins-7.2 {a point missing from the result fails} -body {
+    caext::shortfall [dict create target 3.0 points {}] extracted typ_1p20V_25C 1.0 0.5
+} -returnCodes error -result {no point extracted typ_1p20V_25C k = 1.0 kwire = 0.5 in the margin result}
+
 cleanupTests

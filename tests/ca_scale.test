@@ -233,34 +233,8 @@ test ca-scale-7.6 {a report without one corner of a design fails} -body {
 # The margin runs of make ca-scale on the schematic and on the extracted
 # cell, against the budget's sigma file.
 
-proc caScaleTest::design_range {design} {
-    set sigmas [dict get [caext::read_sigma_file [caext::sigma_path [array get ::env]]] sigmas]
-    set results {}
-    foreach corner [corners::names] {
-        dict set results $corner [cascale::read_margins [cascale::margins_path $design $corner]]
-    }
-    cascale::margin_range [dict get [cascale::margin_rows $results $sigmas] worst] $cascale::target
-}
-
-proc caScaleTest::judge {design} {
-    set range [design_range $design]
-    if {![llength $range]} {
-        error "k = 1 falls short of $cascale::target sigma"
-    }
-    lassign $range low high
-    lassign $cascale::required from to
-    if {$low > $from || $high < $to} {
-        error "it reaches $cascale::target sigma from k $low to $high"
-    }
-    return covered
-}
-
-test ca-scale-5.1 {the schematic's margins reach 3 sigma at both corners from k = 0.38 to 1.0} -body {
-    caScaleTest::judge schematic
-} -result covered
-
 test ca-scale-5.2 {the extracted cell's margins reach 3 sigma at both corners from k = 0.38 to 1.0} -body {
-    caScaleTest::judge extracted
+    cascale::judge extracted [caext::sigma_path [array get ::env]]
 } -result covered
 
 cleanupTests

@@ -2,7 +2,8 @@ package require tcltest 2.5
 
 # Runs the study test files named on the command line. CI does not run
 # them, because they judge results of studies that only make targets
-# produce. The count line and the misses file follow tests/all.tcl.
+# produce. The count line follows tests/all.tcl, and the misses of
+# NAME.test are listed in NAME.misses beside it.
 
 namespace eval studyRunner {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -67,11 +68,14 @@ proc studyRunner::run {files} {
     }
 
     set passed 0
-    set misses [misses [file join tests study misses]]
+    set misses {}
+    foreach file $files {
+        set misses [dict merge $misses [misses [file rootname $file].misses]]
+    }
     dict for {name outcome} $results {
         set listed [dict exists $misses $name]
         if {$outcome eq "passed" && $listed} {
-            puts "listed in tests/study/misses but passed: $name"
+            puts "listed in the study's misses but passed: $name"
             incr failed
         } elseif {$outcome eq "passed"} {
             incr passed
@@ -87,7 +91,7 @@ proc studyRunner::run {files} {
     }
     dict for {name reason} $misses {
         if {![dict exists $results $name]} {
-            puts "tests/study/misses names no test: $name"
+            puts "the study's misses name no test: $name"
             incr failed
         } elseif {$reason eq ""} {
             puts "tests/study/misses gives no reason for $name"
