@@ -57,7 +57,7 @@ The schematic is hierarchical (``cells/UNSTAK_NAND8_CA_X1/``): the cell holds th
    * -
      - Chigh, Chigh_dummy
      - 0.6 fF, 0.3 fF
-     - HIGH_PLATE to CR and to VSS, so that the plate carries a whole comb
+     - HIGH_PLATE to CR and to VDD, so that the plate carries a whole comb
    * - replica, low half
      - Xlow_switch, Xlow_follower, Xlow_clear
      - 0.5/0.13, 0.25/0.13, 0.15/0.13
@@ -281,7 +281,7 @@ Comb scale
 
 The comb's value in silicon is not the value that sign-off simulates. Magic's sidewall fit reads the comb about 1.9 times the field solution, and with the kit's line-width spread the physical comb holds about 0.38 to 0.57 of the extracted value (Unstak design review, Third review, T1). Every accumulation cell must therefore decide correctly at tt and ss with all its combs scaled together by any k from 0.38 to 1.0, where k = 1 is the extracted value and 0.38 the lowest physical one. This is a design requirement of the cell from now on.
 
-The comb-scale bench (``make ca-scale``, report "Decision of UNSTAK_NAND8_CA_X1 against the scale of its combs") runs the schematic and the cell as first sized in the build. It multiplies every capacitor of the netlist by k and runs the cell with its own evaluate pulse through every deciding vector, with both histories of S1, for 10 ns of CLK high. It bisects the lowest and the highest k at which every vector reads correctly, to 0.005. A design other than the schematic is the schematic with its subcircuits replaced by those of ``benches/probes/ca_DESIGN.spice``, and the designs set aside run with ``CA_DESIGNS="drawn sense_inverter replica replica_fingers replica_latch"``.
+The designs below were compared with the first comb-scale bench, which multiplied every capacitor of the netlist by k and ran the cell with its own evaluate pulse through every deciding vector, with both histories of S1, for 10 ns of CLK high. It bisected the lowest and the highest k at which every vector reads correctly, to 0.005. A design other than the schematic is the schematic with its subcircuits replaced by those of ``benches/probes/ca_DESIGN.spice``. That sign-based bench now runs only on request, with ``CA_DESIGNS="drawn sense_inverter replica replica_fingers replica_latch" make ca-scale``, because it reads the sign of CL less CR and not the margin (Unstak design review, Fourth review, U3). ``make ca-scale`` itself now gives the effective margins against k (Comb scale after extraction, below).
 
 Designs tried
 ~~~~~~~~~~~~~
@@ -393,7 +393,337 @@ The minimum frequency is the paper's Equation 38 (Section 4.6), with the three n
 
 At tt the hold current is negative: the gate current of the latch's wide PMOS input transistor charges CL up faster than the clear device and the junctions discharge it. Equation 38 takes the size of the current, since a drift either way closes the step. Once the latch has decided it holds Y whatever CL does, so the window bench's run of half a period at f_min reads every vector correctly. The ``fmin_nand8_ca_x1`` rows run on the extracted cell once it is drawn.
 
+Layout
+------
+
+The layout script is ``cells/UNSTAK_NAND8_CA_X1/UNSTAK_NAND8_CA_X1.tcl`` on the ``layout/`` procedures. We floorplanned one pair of branch columns before drawing the row (Unstak design review, Fourth review, U4). A column is 2.92 um wide. Its NMOS chain holds the evaluate switch, the follower and the clear, with the input pad and the EV and RST gates on two poly bars that run the length of the row. Its comb lies over the PMOS half, three rows of 1.665 um at the 0.41 um pitch between 1.53 and 2.58 um, and a VDD strap closes the column on its left. Every comb therefore has a strap on each side, and the strap after the last column stands for the dummy neighbour at each end.
+
+The row holds, from left to right:
+
+.. list-table:: Floorplan
+   :header-rows: 1
+
+   * - Part
+     - Columns or contents
+   * - left array
+     - A R1 B R2 C R3 D R4
+   * - left wing
+     - pulse generator from RST and CLK to D3, with its loads, and the dummy inverter on OUTL
+   * - latch
+     - StrongARM, mirrored about its axis, CL's half on the left
+   * - right wing
+     - D4, ENB, D5, D6, the NOR that makes EV, and Y's inverter on OUTR
+   * - right array
+     - R5 E R6 F R7 G HH H HL
+
+Input and replica columns alternate, HH and HL are the replica's high and low half branches, and the dummy comb of the high half (Chigh_dummy) sits between HH's strap and its comb. Its far plate is the strap, so the schematic now ties Chigh_dummy to VDD rather than VSS. With ideal supplies the two are the same to the plate.
+
+The cell is 196 sites, 94.08 by 3.78 um, or 355.62 um2 (``signoff run``, figure ``UNSTAK_NAND8_CA_X1.area_um2``). That is 8.5 times UNSTAK_NAND8_STK_X1 (41.73 um2) and 11.5 times the kit composite (30.84 um2). The pre-layout estimate of 136.3 um2 counted the branches' fingers and the combs only. The seventeen columns take 49.6 um of row, and the pulse generator, the latch and the output stage about 44 um.
+
+CL and CR
+~~~~~~~~~
+
+CL and CR leave their combs on two trunks above them, the lower one in Metal2 (2.905 to 3.105 um) and the upper one in Metal3 (3.315 to 3.515 um). The two nets change tracks at five crossings: at the latch's axis, in columns C and R7, and over the loads of D1, D3 and D5 in the pulse generator. Each net thus spends about half its length on each track. The crossing places were chosen from 24 trial layouts for the least CL less CR to the supplies and RST in the extracted netlist (probes before commit e1747a8). Over the latch each half's own net runs on the lower trunk, so the input gates and clears drop straight onto it, and the two halves mirror each other.
+
+The first drawing had both trunks in Metal2 at the minimum space. The extraction then coupled CL to CR by 22.3 fF, against about 24 fF from each to everything else. That coupling divides CL less CR between the two nodes, and the span between e8 and e7 fell to 9.9 mV at tt and k = 1, against 39.6 mV on the schematic (probes before commit e1747a8). The cell read all inputs high as one low, because the latch's outputs were loaded unequally as well (OUTL 4.1 fF and OUTR 7.4 fF of wiring, Y's inverter being at the far right). We moved the upper trunk to Metal3, raised the lower trunk 0.14 um further from the combs' top fingers and ran OUTL's Metal2 track as far left of the axis as OUTR's runs right. The coupling of CL to CR is now 4.30 fF, OUTL and OUTR carry 7.61 and 7.39 fF, and CL and CR carry 24.09 and 24.19 fF of extracted coupling capacitance in all (``signoff extract`` on the committed layout). Both trunks lie under Metal2 and Metal3 obstructions in the LEF, with the combs.
+
+The comb check
+~~~~~~~~~~~~~~
+
+LVS cannot see the combs (What LVS cannot see, below), so ``make ca-comb`` (``char/ca_comb.tcl``, report "Comb couplings of UNSTAK_NAND8_CA_X1") reads ``build/extracted/UNSTAK_NAND8_CA_X1.spice`` through the copy that names the replica's plates, and the comb plan that the layout script writes. Every comb must couple its plate to the right sense node within 10% of a hand sum of the Magic tech file's sidewall, overlap and fringe terms for the drawn geometry, and no plate may couple more than 10% of its combs' hand sum to the other node. tests/ca_comb_cell.test judges each group of combs.
+
+On the drawn cell every comb lies within 10% of its hand sum except the high half's dummy (``make ca-comb`` on the committed layout):
+
+.. list-table:: Combs, extracted against hand sum
+   :header-rows: 1
+
+   * - Combs
+     - Designed (fF)
+     - Hand sum (fF)
+     - Extracted (fF)
+     - Extracted / hand
+   * - eight input and seven full replica combs
+     - 0.9
+     - 0.871 to 0.910
+     - 0.874 to 0.912
+     - 1.000 to 1.012
+   * - Chigh, two rows cut 0.115 um short
+     - 0.6
+     - 0.486
+     - 0.512
+     - 1.053
+   * - Clow, three rows cut 0.37 um short
+     - 0.3
+     - 0.516
+     - 0.516
+     - 1.000
+   * - Chigh_dummy, HIGH_PLATE to VDD
+     - 0.3
+     - 0.319
+     - 0.418
+     - 1.311
+
+The hand sum of a comb whose own sense node runs on the lower trunk above it includes the trunk's terms to the plate, about 0.039 fF on a full comb. The designed values are the schematic's. A full comb's hand sum is 3 to 4% under 0.9 fF, and the half combs are set by the trim below, not by their designed values. The dummy's miss is a listed one (own test ca-comb-cell-1.4 and a row of ``signoff/pending``): HIGH_PLATE's wiring around it couples a further 0.099 fF to VDD, which the hand sum of the comb does not hold. The stray coupling of every plate to the other sense node lies between 0.000 and 0.061 fF, under its limit of a tenth of its combs' hand sum.
+
+The imbalance check
+~~~~~~~~~~~~~~~~~~~
+
+The sensitivity bench (``make ca-imbalance-bench``, ``char/ca_imbalance.tcl``) adds capacitance from CL, and separately from CR, to one net of each class (the supplies, RST, EV, CLKD, ENB, CLK, the inputs, the latch's nodes, the outputs, the pulse generator's nodes, the plates and the branch drains). With the latch's input offset one sigma inside each effective margin, it bisects the capacitance that flips the decision, at tt and ss and at k = 1.0 and 0.38. The least of these is the class's limit on each side. The check (``make ca-imbalance``, report "CL against CR imbalance of UNSTAK_NAND8_CA_X1") then gives C(CL, net) less C(CR, net) for every net of the extracted cell and fails when one net, or the sum of a class, passes its limit. tests/ca_imbalance_cell.test judges each class.
+
+The bench on the extracted cell (``make ca-imbalance-bench`` on commit 59ab9e4 with the changes of this issue, 1848 ngspice runs and 148 core-minutes) gives these limits, the least over both vectors and the four points. Each is the coupling that moves the decision by one sigma. On the extracted cell they are two to nine times those of a development run of the same bench on the schematic, because CL carries much more capacitance there.
+
+.. list-table:: Imbalance of the extracted cell against its limits, ``make ca-imbalance``
+   :header-rows: 1
+
+   * - Class
+     - Largest net (fF)
+     - Class sum (fF)
+     - Limit, CL side, CR side (fF)
+   * - supplies
+     - VSS -0.077, VDD +0.058
+     - -0.019
+     - 0.523, 0.567
+   * - RST
+     - +0.024
+     - +0.024
+     - 0.143, 0.147
+   * - EV
+     - -0.000
+     - -0.000
+     - 0.183, 0.188
+   * - CLKD
+     - -0.107
+     - -0.107
+     - 0.198, 0.198
+   * - ENB
+     - +0.032
+     - +0.032
+     - 0.125, 0.132
+   * - CLK
+     - -0.002
+     - -0.002
+     - over 1, over 1
+   * - inputs
+     - H -0.012
+     - -0.061
+     - 0.523, 0.567
+   * - latch
+     - XL +0.135, XR -0.134
+     - +0.192 and -0.136
+     - 0.204, 0.198
+   * - outputs
+     - DUMMY +0.005
+     - +0.007 and 0.000
+     - 0.523, 0.583
+   * - pulse generator
+     - D3 -0.030
+     - +0.007 and -0.054
+     - 0.122, 0.125
+   * - input plates
+     - G -0.061
+     - -0.308
+     - comb, 0.322
+   * - replica plates
+     - R3 +0.061
+     - **+0.351**
+     - 0.322, comb
+   * - drains
+     - R7 +0.150, C -0.150
+     - **+0.943** and **-0.845**
+     - 0.305, 0.305
+
+Every net lies within its limit. A class whose nets move at different times is judged on its CL-side and CR-side sums apart, so that opposite signs cannot cancel, and three of these sums pass their limits: the replica plates' and both sides of the drains. They are listed misses (own tests ca-imbalance-cell-1.12 and 1.13) and a row of ``signoff/pending``. The drains' two sides mirror each other across the interleave: each input drain couples to CR about as much as a replica drain couples to CL, and with all inputs high they rise together, so that their signed sum is +0.098 fF. The check does not credit that, and the effective margins below hold every coupling as it is.
+
+Margins after extraction
+------------------------
+
+The effective margins e8 and e7 are the offsets in series with the gate of the latch's input on CL at which the whole extracted cell, with its own evaluate pulse, changes its decision (``make ca-margins``, report "Effective margins of UNSTAK_NAND8_CA_X1"). The schematic's margins at the same points, the pre-layout values, come from ``make ca-margins-schematic``, which runs on request because the extracted cell now answers the question, and CI runs the extracted cell alone. Only the comb couplings that the comb plan names are scaled by k (Unstak design review, Fourth review, U3). Every other coupling of CL and CR is taken as extracted and halved (kwire = 1 and 0.5), because the extractor reads sidewall coupling about 1.9 times high (Third review, T1). Each margin is divided by the combined sigma of its vector from ``reports/ca_sigmas.tcl``, the larger of the hand and Monte Carlo value of each term, and its predicted miss rate is the normal tail beyond it.
+
+Trim
+~~~~
+
+The replica's half combs set where CR sits between the levels of eight and seven high inputs. The trim search moves comb from one half to the other at a fixed sum, simulating every step, and keeps a move when it raises the worst margin in sigma over tt and ss at k = 1.0 and 0.38 (``tclsh char/ca_extracted.tcl trim extracted 1 split``, which scales the two couplings in the netlist). We drew its result, extracted the cell and ran the search again, three times:
+
+.. list-table:: Trim of the half combs, extracted values
+   :header-rows: 1
+
+   * - Drawn Chigh, Clow (fF)
+     - Worst margin drawn (sigma)
+     - Search's end Chigh, Clow (fF)
+     - Worst margin there (sigma)
+   * - 0.565, 0.460 (both two rows, full length)
+     - 0.55
+     - 0.476, 0.550
+     - 0.69
+   * - 0.477, 0.552
+     - 0.58
+     - 0.545, 0.484
+     - 0.67
+   * - 0.512, 0.516 (drawn)
+     - 0.63
+     - 0.482, 0.546
+     - 0.67
+
+The first row ran on the layout before the last change to the latch's input taps. The search's ends swing from one side of the drawn point to the other, and a drawn cut does not reach them, because shortening a comb also moves its plate's couplings to VDD and to the trunk, which the search does not scale. We drew the middle, Chigh two rows long and 0.115 um short and Clow three rows long and 0.37 um short, which extract at 0.512 and 0.516 fF. There e8 and -e7 agree within 0.7 mV at every point with the wiring as extracted, so the decision is centred, and the search finds at most 0.04 sigma more. With the wiring halved, e8 exceeds -e7 by 0.6 to 3.1 mV.
+
+.. list-table:: Effective margins of the extracted cell after the trim, with the schematic's beside them, ``make ca-margins-schematic``
+   :header-rows: 1
+
+   * - Corner
+     - k
+     - kwire
+     - e8 (mV)
+     - e8 (sigma)
+     - All-high miss rate
+     - e7 (mV)
+     - e7 (sigma)
+     - One-low miss rate
+     - Schematic e8, e7 (mV)
+     - Schematic miss rates
+   * - typ_1p20V_25C
+     - 1.0
+     - 1
+     - 9.36
+     - 1.51
+     - 0.066
+     - -9.04
+     - 1.46
+     - 0.25
+     - 20.57, -19.04
+     - 0.00047, 0.0066
+   * - typ_1p20V_25C
+     - 1.0
+     - 0.5
+     - 14.71
+     - 2.37
+     - 0.009
+     - -11.58
+     - 1.86
+     - 0.13
+     - 20.57, -19.04
+     - 0.00047, 0.0066
+   * - typ_1p20V_25C
+     - 0.38
+     - 1
+     - 4.32
+     - 0.63
+     - 0.26
+     - -4.90
+     - 0.72
+     - 0.43
+     - 16.93, -20.88
+     - 0.0066, 0.0042
+   * - typ_1p20V_25C
+     - 0.38
+     - 0.5
+     - 7.83
+     - 1.15
+     - 0.13
+     - -7.05
+     - 1.04
+     - 0.31
+     - 16.93, -20.88
+     - 0.0066, 0.0042
+   * - slow_1p08V_125C
+     - 1.0
+     - 1
+     - 8.38
+     - 1.47
+     - 0.071
+     - -8.07
+     - 1.44
+     - 0.27
+     - 20.14, -18.42
+     - 0.00021, 0.0032
+   * - slow_1p08V_125C
+     - 1.0
+     - 0.5
+     - 13.34
+     - 2.34
+     - 0.0098
+     - -10.33
+     - 1.85
+     - 0.14
+     - 20.14, -18.42
+     - 0.00021, 0.0032
+   * - slow_1p08V_125C
+     - 0.38
+     - 1
+     - 3.81
+     - 0.66
+     - 0.26
+     - -4.43
+     - 0.77
+     - 0.43
+     - 15.68, -18.73
+     - 0.0034, 0.0024
+   * - slow_1p08V_125C
+     - 0.38
+     - 0.5
+     - 7.01
+     - 1.21
+     - 0.11
+     - -6.39
+     - 1.12
+     - 0.3
+     - 15.68, -18.73
+     - 0.0034, 0.0024
+
+Each row holds two of the sixteen margins, e8 with all inputs high and e7 with input A low, and each margin's predicted miss rate. The one-low rate counts any of the eight one-low vectors.
+
+No point reaches 3 sigma, so no k range is stated for the extracted cell. The worst point is tt at k = 0.38 with the wiring as extracted, at 0.63 sigma and a predicted miss rate of 0.69 per cell. Even at k = 1 with the wiring halved the cell misses about one time in seven. Each point is a listed miss and a row of ``signoff/pending``.
+
+The cause is the signal, not its centre. The span between e8 and e7 is 18.4 mV at tt and k = 1 against 39.6 mV on the schematic, and 9.2 mV at k = 0.38 against 37.8 mV. Equation 38's C_L on the schematic is 13.9 fF at tt (Minimum frequency, above), while CL carries 24.1 fF of extracted coupling besides its devices, of which 4.3 fF goes to CR. The combs give 7.2 fF of that, and the comb scale k shrinks only them. The mismatch budget's sigmas were taken on the schematic. On the extracted cell the spread of CL less CR shrinks with the signal, and only the latch's offset keeps its size, so the sigmas used here are somewhat pessimistic, which the Monte Carlo of the extracted cell will settle. A working cell needs more comb against its wiring: larger combs per branch, or shorter trunks from a folded row. That is a change to the cell's architecture, and it goes to the next review.
+
+Comb scale after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ca-scale`` now scales only the comb couplings, on the schematic and on the extracted cell, and gives e8 and e7 against k (report "Effective margins of UNSTAK_NAND8_CA_X1 against the scale of its combs"). CI runs only the extracted cell, at k = 0.05, 0.38, 0.7 and 1.0, because the schematic's sweep is a study before layout that the extracted cell now answers. The enable time is measured once per corner at k = 1, because no comb loads the pulse generator, and outside the budget's two values of k the sigmas are those of the nearer one.
+
+.. list-table:: Effective margins at tt against the comb scale, ``make ca-scale``
+   :header-rows: 1
+
+   * - k
+     - Extracted e8, e7 (mV)
+     - Extracted margin (sigma)
+     - Schematic e8, e7 (mV)
+     - Schematic margin (sigma)
+   * - 0.05
+     - 0.29, -1.19
+     - 0.04
+     - 3.54, -5.14
+     - 0.52
+   * - 0.38
+     - 4.36, -4.90
+     - 0.64
+     - 16.93, -20.84
+     - 2.48
+   * - 0.7
+     - 7.29, -7.40
+     - 1.07
+     - 20.45, -21.82
+     - 2.99
+   * - 1
+     - 9.36, -9.04
+     - 1.46
+     - 20.57, -19.04
+     - 3.07
+   * - 2
+     - 13.11, -11.58
+     - 1.86
+     - 15.49, -9.43
+     - 1.52
+   * - 4
+     - 14.90, -11.62
+     - 1.87
+     - 7.52, -0.76
+     - 0.12
+
+The schematic meets 3 sigma at both corners only at k = 1 of these points and the extracted cell at none, so no k range is stated (own tests ca-scale-5.1 and 5.2, listed misses). Without mismatch the extracted cell still reads correctly down to k = 0.05, and its margins grow with k to the end of the sweep, because the comb then outweighs the wiring. On the schematic they peak near k = 0.7, as the budget found. At k = 1 and 0.38 the bench agrees with the margin table within 0.04 mV.
+
+
+
 What LVS cannot see
 -------------------
 
-The combs are not devices. The simulation schematic keeps each as an ideal capacitor (Ccomb, 0.9 fF in every branch, and Chigh, Chigh_dummy and Clow in the replica), marked ``lvs_ignore=open``, and the LVS netlist leaves them out. LVS therefore passes whether the combs are drawn or not. Only the check of the comb's coupling in the extracted netlist and ``logic`` at both corners on that netlist prove it is there, and both come with the layout.
+The combs are not devices. The simulation schematic keeps each as an ideal capacitor (Ccomb, 0.9 fF in every branch, and Chigh, Chigh_dummy and Clow in the replica), marked ``lvs_ignore=open``, and the LVS netlist leaves them out. LVS therefore passes whether the combs are drawn or not. Only the comb check on the extracted netlist (Layout, The comb check) and ``logic`` at both corners on that netlist prove that they are there. The comb check runs in CI. ``logic`` comes with the cell's Liberty and Verilog model, so for now the comb check alone stands.

@@ -179,12 +179,12 @@ The third review measured the drawn cells against references outside the project
      - Magic's sidewall fit reads a minimum-pitch comb 1.8 to 1.9 times the field solution, and with the kit's line-width spread the physical comb holds about 0.38 to 0.57 of the extracted value. The drawn accumulation cell decides correctly only for a comb within about 12% of its drawn value.
      - high
      - Every accumulation cell must decide correctly at tt and ss with all its combs scaled together by any k from 0.38 to 1.0, so the decision is made ratiometric in metal.
-     - The comb-scale bench (``make ca-scale``, own test ca-scale-5.1). The schematic, now a matched replica sense point with a clocked latch, decides correctly from k = 0.05 or less to 4.0 or more at both corners, and the cell as first sized, kept as a probe, from 0.859 to 1.056 (UNSTAK_NAND8_CA_X1 circuit design, Comb scale, with the run named there). The mismatch budget gives the margins at k = 1 and 0.47. The run on the extracted cell comes with the layout.
+     - The comb-scale bench (``make ca-scale``, own test ca-scale-5.1). The schematic, now a matched replica sense point with a clocked latch, decides correctly from k = 0.05 or less to 4.0 or more at both corners, and the cell as first sized, kept as a probe, from 0.859 to 1.056 (UNSTAK_NAND8_CA_X1 circuit design, Comb scale, with the run named there). The mismatch budget gives the margins at k = 1 and 0.47, and now at 1.0 and 0.38. On the extracted cell the bench scales only the combs (U3), and neither the schematic nor the extracted cell meets 3 sigma over the whole range (UNSTAK_NAND8_CA_X1 circuit design, Comb scale after extraction), so the case stays open in ``signoff/pending``.
    * - T2
      - The kit's mismatch sections move the transistors only, so a Monte Carlo misses the comb's global spread, which decides the accumulation cell's function.
      - medium
      - Run each accumulation cell at k = 1 and at the low end of the T1 range, with a stated per-comb perturbation besides.
-     - The mismatch budget's Monte Carlo of the schematic at typ_1p20V_25C runs at k = 1 and 0.47 (``make ca-budget``, report "Mismatch budget and pre-layout sizing of UNSTAK_NAND8_CA_X1"). The Monte Carlo driver on the extracted cells, with a per-comb perturbation, is not written yet and waits for the Monte Carlo issue.
+     - The mismatch budget's Monte Carlo of the schematic runs at tt and ss and at k = 1.0 and 0.38 (``make ca-budget``, report "Mismatch budget and pre-layout sizing of UNSTAK_NAND8_CA_X1"). The Monte Carlo driver on the extracted cells, with a per-comb perturbation, is not written yet and waits for the Monte Carlo issue.
    * - T3
      - On kit cells from their own netlists, the characteriser read leakage at 0.68 of the kit's Liberty (input current left out), pin capacitance at 1.20 to 1.32 (the whole Miller swing integrated), and internal energy on the rising edge only. The instance line was written by position, so a netlist with another port order would have been miswired without an error.
      - medium
@@ -195,3 +195,38 @@ The third review measured the drawn cells against references outside the project
      - medium
      - Size each edge of the static stacks to be no slower than the kit path's same edge.
      - The stack sizing bench on both edges (not built yet).
+
+Fourth review
+-------------
+
+The accumulation cell's circuit changed after T1: a matched replica node CR and a clocked latch replaced the sense inverter. That change got its own review by one reader who read only the specification, the plan and the cell's design note, with short ngspice runs on copies of the schematic netlist (Unstak design review, Fourth review). The layout issue of the cell carries all four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The replica cancels only the capacitance that CL and CR share. About 0.25 fF of extra capacitance from CL to VSS flips the nominal schematic at tt and k = 1, and much less to a net that switches while CL floats, such as RST. After the mismatch budget about 0.05 fF to VSS is left.
+     - high
+     - CL and CR are drawn as a matched pair: input and replica columns alternate, the latch is mirrored at the centre, both trunks carry each net for half their length, control nets cross both alike, and straps close both ends. A check on the extracted netlist gives C(CL, net) less C(CR, net) for every net against limits from a sensitivity bench, the replica's half combs are trimmed on the extracted cell, and the margins are given with the wiring as extracted and halved.
+     - The imbalance check (``make ca-imbalance``, tests/ca_imbalance_cell.test) against the limits of ``make ca-imbalance-bench``, and the effective margins of the extracted cell (``make ca-margins``), in the UNSTAK_NAND8_CA_X1 circuit design note, Layout and Margins after extraction.. Every net of the extracted cell lies within its limit, but three class sums taken side by side do not, and no point of the margin table reaches 3 sigma, because the wiring on CL and CR shrinks the signal more than the matching can make up (listed misses, and rows of ``signoff/pending``).
+   * - U2
+     - The mismatch budget ran at tt only and at k = 1 and 0.47, while the requirement spans k from 0.38 to 1.0 at tt and ss. At ss and k = 0.38 the margin is about 2.35 sigma with the Monte Carlo sigma, against the 0.054% of misses that the note predicted.
+     - medium
+     - The budget runs at tt and ss and at k = 1.0 and 0.38, and every margin is given with a predicted miss rate from the larger of the hand and Monte Carlo sigmas. The half-comb trim is centred on the worst of the four points.
+     - ``make ca-budget`` (on request, report "Mismatch budget and pre-layout sizing of UNSTAK_NAND8_CA_X1") writes the sigmas that ``make ca-margins`` uses for the sixteen margins of the extracted cell, each with its miss rate. The Monte Carlo of the extracted cell at both ends of k comes with the Monte Carlo driver.
+   * - U3
+     - The comb-scale bench read only the sign of CL less CR and multiplied every capacitor by k, wiring included. At k = 0.05 it passed with e8 at 3.5 mV, and on an extracted netlist it would shrink the wiring's imbalance with the comb.
+     - medium
+     - Only the comb couplings that the comb plan names are scaled, and the bench reports e8 and e7 against k, with a k range only where both meet 3 sigma.
+     - ``make ca-scale`` on the schematic and the extracted cell, own tests ca-scale-5.1 and 5.2 (report "Effective margins of UNSTAK_NAND8_CA_X1 against the scale of its combs").. With only the combs scaled, the schematic meets 3 sigma at both corners only at k = 1 of the listed points and the extracted cell at none, so no k range is stated (listed misses, and rows of ``signoff/pending``).
+   * - U4
+     - The area estimate charged every gate at the uncontacted pitch, and the cell would come nearer 160 to 180 um2 than 136.
+     - low
+     - The area comes from a floorplan of one branch pair, drawn before the row, and the combs sit over the PMOS half.
+     - The drawn cell is 355.62 um2 (``signoff run``, figure ``UNSTAK_NAND8_CA_X1.area_um2``), in the design note's Layout section.
