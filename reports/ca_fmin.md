@@ -21,7 +21,7 @@ The latch's enable ENB falls an inverter delay after CLKD rises, and its tail th
 
 | Corner | k | CLKD rises (ns) | ENB falls (ns) | EV falls (ns) | Step at EV falling (mV) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| typ_1p20V_25C | 1.0 | 3.356 | 3.460 | 4.253 | 23.96 |
+| typ_1p20V_25C | 1.0 | 3.356 | 3.460 | 4.253 | 23.95 |
 | typ_1p20V_25C | 0.47 | 3.356 | 3.460 | 4.253 | 25.64 |
 | slow_1p08V_125C | 1.0 | 4.934 | 5.115 | 6.450 | 26.39 |
 | slow_1p08V_125C | 0.47 | 4.934 | 5.114 | 6.449 | 32.60 |

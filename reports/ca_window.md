@@ -10,8 +10,8 @@ The cell is then held with CLK high for half a period at f_min (maximum step 50.
 
 | Corner | Window (ns) | Upper edge set by | Pulse (ns) | Enable (ns) | Pulse / lower edge | Upper edge / pulse | Chain reset (ns) | CLK high held (us) | Y reads 0 after (ns) | Worst Y, all high (V) | Worst Y, one low (V) |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| typ_1p20V_25C | 0.000 to > 40.000 | a_low | 3.012 to 3.016 | 2.346 | > 1000 | 13.261 | 0.375 | 227.774 | 3.801 | 0.0000 | 1.1934 |
-| slow_1p08V_125C | 0.000 to > 40.000 | a_low | 5.076 to 5.081 | 3.922 to 3.924 | > 1000 | 7.872 | 0.579 | 4.832 | 6.310 | 0.0000 | 1.0748 |
+| typ_1p20V_25C | 0.000 to > 40.000 | a_low | 3.012 to 3.016 | 2.346 | > 1000 | 13.261 | 0.375 | 227.775 | 3.801 | 0.0000 | 1.1934 |
+| slow_1p08V_125C | 0.000 to > 40.000 | a_low | 5.076 to 5.082 | 3.923 to 3.924 | > 1000 | 7.870 | 0.579 | 4.832 | 6.310 | 0.0000 | 1.0748 |
 
 Under plain gating the replica branches put their charge on CR on the same time course as the branches on CL, so with all inputs high CL passes CR within picoseconds of CLK rising, and the pulse is more than a thousand times the lower edge.
 
