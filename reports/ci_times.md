@@ -208,3 +208,33 @@ The accumulation stages were run in the work tree before commit 291f24e with `ma
 The window bench now holds CLK high for half a period at f_min, which is 228 us at tt, in each of its 17 runs, and its typ_1p20V_25C corner takes most of its time on one core. The budget waits for the window results and starts once both corners are done, so the f_min bench, the window bench and the budget run one after another and set the length of the 8-core run. Inside the CI run the budget took 791 s. Its jobs are two design budgets of about 150 to 180 s, three sweep points of about 300 s and six Monte Carlo sessions of 20 samples of about 330 to 420 s.
 
 The 2-core run was not measured in this issue. From the last estimate of 55 minutes, with about 35 more core-minutes of budget (about 20 before), 9 of window and 2 of f_min over two cores, it would take about 78 minutes. That is an estimate and not a run. It is over the plan's 60 minutes, so the largest stage has to be cut when the Monte Carlo issue measures the 2-core run.
+
+## Accumulation layout and its margins after extraction
+
+The runs below were made on 2026-12-21 from fresh clones with an empty HOME, on the same 8-core machine, at the same time, each on its own cores.
+
+| Run | Cores | Wall time | Core time (user and system) |
+|---|---|---|---|
+| `taskset -c 2-7 .ci/run` of commit 91c14c6 (`make -j6 test`) | 6 | 16 min 18 s | 5272 s |
+| `taskset -c 0,1 .ci/run` of commit 2895ca7 (`make -j2 test`) | 2 | 49 min 46 s | 5785 s |
+
+The 6-core run ended with `877 passed, 0 failed` (13 listed misses) and `SIGNOFF OPEN`, exit 0, and left the clone as committed. The 2-core run ended with the same test count. Its sign-off ran every check and failed only in `routed`, because commit 2895ca7 named the cell's pending row `routed:UNSTAK_NAND8_CA_X1` where the sign-off's item is `uses/UNSTAK_NAND8_CA_X1`. Commit 90ab65f renamed the row, and commit 91c14c6 regenerated two reports whose last digits moved with the schematic. Neither changes the work that CI does, so the 2-core time stands for the final commit.
+
+The new stages, as their reports record them in the 6-core run:
+
+| Stage | Command | Jobs | Core time |
+|---|---|---|---|
+| replica names, comb check, imbalance check | `make ca-names ca-comb ca-imbalance` | one each | a few seconds |
+| effective margins of the extracted cell, 8 points | `make ca-margins` | 4 at a time | 5.5 core-minutes |
+| comb scale of the extracted cell, k = 0.05 to 1.0 | `make ca-scale-extracted` | 2 | 192 and 188 s wall, 5.4 core-minutes |
+
+An interim state of this work, with the schematic's comb-scale sweep and margins in CI and the extracted cell's sweep at six points, reached the end of the tests after 58 min 19 s on 2 cores, before the sign-off, with the imbalance bench running on four other cores. The schematic's studies therefore run on request (`make ca-scale`, `make ca-margins-schematic`), because the extracted cell now answers their question, and CI sweeps the extracted cell only up to k = 1. The mismatch budget left CI in the same way.
+
+Runs on request, in the work tree, each alone on the machine unless noted:
+
+| Study | Command | Wall time | Core time |
+|---|---|---|---|
+| comb scale, schematic and extracted cell, six points | `make ca-scale` | 234 to 350 s a job, four jobs | 17.4 core-minutes |
+| effective margins with the schematic's, 12 points | `make ca-margins-schematic` | 153 s | 9.2 core-minutes |
+| one half-comb trim search | `tclsh char/ca_extracted.tcl trim extracted 1 split` | 4 min 36 s | 14.1 core-minutes |
+| imbalance sensitivity bench, four points | `make ca-imbalance-bench` | 39 min 49 s (four jobs, beside other runs) | 148 core-minutes |
