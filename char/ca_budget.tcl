@@ -1244,14 +1244,7 @@ proc cabudget::job {name} {
 # CA_BUDGET_JOBS, when set, gives the number of jobs at once.
 proc cabudget::job_limit {environment} {
     variable parallel
-    if {![dict exists $environment CA_BUDGET_JOBS]} {
-        return $parallel
-    }
-    set limit [dict get $environment CA_BUDGET_JOBS]
-    if {![string is integer -strict $limit] || $limit < 1} {
-        error "CA_BUDGET_JOBS must be a whole number of at least 1: $limit"
-    }
-    return $limit
+    ngspice::job_limit $environment CA_BUDGET_JOBS $parallel
 }
 
 # RESULT FILE

@@ -958,14 +958,7 @@ proc caext::job_path {folder name suffix} {
 # CA_MARGINS_JOBS, when set, gives the number of jobs at once.
 proc caext::job_limit {environment} {
     variable parallel
-    if {![dict exists $environment CA_MARGINS_JOBS]} {
-        return $parallel
-    }
-    set limit [dict get $environment CA_MARGINS_JOBS]
-    if {![string is integer -strict $limit] || $limit < 1} {
-        error "CA_MARGINS_JOBS must be a whole number of at least 1: $limit"
-    }
-    return $limit
+    ngspice::job_limit $environment CA_MARGINS_JOBS $parallel
 }
 
 proc caext::write_job {folder name corner netlistPath parameters} {

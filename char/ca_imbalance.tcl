@@ -588,14 +588,7 @@ proc caimbalance::assemble {source files sigmaPath names} {
 
 proc caimbalance::job_limit {environment} {
     variable parallel
-    if {![dict exists $environment CA_IMBALANCE_JOBS]} {
-        return $parallel
-    }
-    set limit [dict get $environment CA_IMBALANCE_JOBS]
-    if {![string is integer -strict $limit] || $limit < 1 || $limit > 4} {
-        error "CA_IMBALANCE_JOBS must be a whole number from 1 to 4: $limit"
-    }
-    return $limit
+    ngspice::job_limit $environment CA_IMBALANCE_JOBS $parallel 4
 }
 
 proc caimbalance::point_names {names} {

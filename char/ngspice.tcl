@@ -86,6 +86,23 @@ proc ngspice::report_folder {root {environment {}}} {
     file join $root $folder
 }
 
+# Jobs at once: the environment's variable name where it is set, else
+# default; most, where given, is the largest number allowed
+proc ngspice::job_limit {environment name default {most {}}} {
+    if {![dict exists $environment $name]} {
+        return $default
+    }
+    set limit [dict get $environment $name]
+    if {$most eq ""} {
+        if {![string is integer -strict $limit] || $limit < 1} {
+            error "$name must be a whole number of at least 1: $limit"
+        }
+    } elseif {![string is integer -strict $limit] || $limit < 1 || $limit > $most} {
+        error "$name must be a whole number from 1 to $most: $limit"
+    }
+    return $limit
+}
+
 proc ngspice::model_folder {} {
     file join [pdk_root] ihp-sg13g2 libs.tech ngspice models
 }

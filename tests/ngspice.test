@@ -106,4 +106,15 @@ test ngspice-4.3 {an empty UNSTAK_REPORTS fails} -body {
     ngspice::report_folder /project {UNSTAK_REPORTS { }}
 } -returnCodes error -result {UNSTAK_REPORTS is set but empty}
 
+test ngspice-5.1 {the job limit is the default unless the environment sets it} -body {
+    list [ngspice::job_limit {} JOBS 4] [ngspice::job_limit {JOBS 1} JOBS 4] [ngspice::job_limit {JOBS 4} JOBS 2 4]
+} -result {4 1 4}
+
+test ngspice-5.2 {a job limit under 1, over its most, or not a whole number fails} -body {
+    lmap environment {{JOBS 0} {JOBS 5} {JOBS 2x}} {
+        catch {ngspice::job_limit $environment JOBS 4 4} message
+        set message
+    }
+} -result {{JOBS must be a whole number from 1 to 4: 0} {JOBS must be a whole number from 1 to 4: 5} {JOBS must be a whole number from 1 to 4: 2x}}
+
 cleanupTests
