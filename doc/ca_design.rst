@@ -425,7 +425,7 @@ CL and CR
 
 CL and CR leave their combs on two trunks above them, the lower one in Metal2 (2.905 to 3.105 um) and the upper one in Metal3 (3.315 to 3.515 um). The two nets change tracks at five crossings: at the latch's axis, in columns C and R7, and over the loads of D1, D3 and D5 in the pulse generator. Each net thus spends about half its length on each track. The crossing places were chosen from 24 trial layouts for the least CL less CR to the supplies and RST in the extracted netlist (probes before commit e1747a8). Over the latch each half's own net runs on the lower trunk, so the input gates and clears drop straight onto it, and the two halves mirror each other.
 
-The first drawing had both trunks in Metal2 at the minimum space. The extraction then coupled CL to CR by 22.3 fF, against about 24 fF from each to everything else. That coupling divides CL less CR between the two nodes, and the span between e8 and e7 fell to 9.9 mV at tt and k = 1, against 39.6 mV on the schematic (probes before commit e1747a8). The cell read all inputs high as one low, because the latch's outputs were loaded unequally as well (OUTL 4.1 fF and OUTR 7.4 fF of wiring, Y's inverter being at the far right). We moved the upper trunk to Metal3, raised the lower trunk 0.14 um further from the combs' top fingers and ran OUTL's Metal2 track as far left of the axis as OUTR's runs right. The coupling of CL to CR is now 4.30 fF, OUTL and OUTR carry 7.61 and 7.39 fF, and CL and CR carry 24.09 and 24.19 fF of extracted coupling capacitance in all (``signoff extract`` on the committed layout). Both trunks lie under Metal2 and Metal3 obstructions in the LEF, with the combs.
+The first drawing had both trunks in Metal2 at the minimum space. The extraction then coupled CL to CR by 22.3 fF, against about 24 fF from each to everything else. That coupling divides CL less CR between the two nodes, and the span between e8 and e7 fell to 9.9 mV at tt and k = 1, against 39.6 mV on the schematic (probes before commit e1747a8). The cell read all inputs high as one low, because the latch's outputs were loaded unequally as well (OUTL 4.1 fF and OUTR 7.4 fF of wiring, Y's inverter being at the far right, in the same probes). We moved the upper trunk to Metal3, raised the lower trunk 0.14 um further from the combs' top fingers and ran OUTL's Metal2 track as far left of the axis as OUTR's runs right. The coupling of CL to CR is now 4.30 fF, OUTL and OUTR carry 7.61 and 7.39 fF, and CL and CR carry 24.09 and 24.19 fF of extracted coupling capacitance in all (``signoff extract`` on the committed layout). Both trunks lie under Metal2 and Metal3 obstructions in the LEF, with the combs.
 
 The comb check
 ~~~~~~~~~~~~~~
@@ -472,7 +472,7 @@ The sensitivity bench (``make ca-imbalance-bench``, ``char/ca_imbalance.tcl``) a
 
 The bench on the extracted cell (``make ca-imbalance-bench`` on commit 59ab9e4 with the changes of this issue, 1848 ngspice runs and 148 core-minutes) gives these limits, the least over both vectors and the four points. Each is the coupling that moves the decision by one sigma. On the extracted cell they are two to nine times those of a development run of the same bench on the schematic, because CL carries much more capacitance there.
 
-.. list-table:: Imbalance of the extracted cell against its limits, ``make ca-imbalance``
+.. list-table:: Imbalance of the extracted cell against its limits, ``make ca-imbalance`` on commit 59ab9e4 with the changes of this layout
    :header-rows: 1
 
    * - Class
@@ -542,7 +542,7 @@ The effective margins e8 and e7 are the offsets in series with the gate of the l
 Trim
 ~~~~
 
-The replica's half combs set where CR sits between the levels of eight and seven high inputs. The trim search moves comb from one half to the other at a fixed sum, simulating every step, and keeps a move when it raises the worst margin in sigma over tt and ss at k = 1.0 and 0.38 (``tclsh char/ca_extracted.tcl trim extracted 1 split``, which scales the two couplings in the netlist). We drew its result, extracted the cell and ran the search again, three times:
+The replica's half combs set where CR sits between the levels of eight and seven high inputs. The trim search moves comb from one half to the other at a fixed sum, simulating every step, and keeps a move when it raises the worst margin in sigma over tt and ss at k = 1.0 and 0.38 (``tclsh char/ca_extracted.tcl trim extracted 1 split``, which scales the two couplings in the netlist). We drew its result, extracted the cell and ran the search again, three times (probes before commit e1747a8, the last one in the report of ``make ca-margins``):
 
 .. list-table:: Trim of the half combs, extracted values
    :header-rows: 1
@@ -566,7 +566,7 @@ The replica's half combs set where CR sits between the levels of eight and seven
 
 The first row ran on the layout before the last change to the latch's input taps. The search's ends swing from one side of the drawn point to the other, and a drawn cut does not reach them, because shortening a comb also moves its plate's couplings to VDD and to the trunk, which the search does not scale. We drew the middle, Chigh two rows long and 0.115 um short and Clow three rows long and 0.37 um short, which extract at 0.512 and 0.516 fF. There e8 and -e7 agree within 0.7 mV at every point with the wiring as extracted, so the decision is centred, and the search finds at most 0.04 sigma more. With the wiring halved, e8 exceeds -e7 by 0.6 to 3.1 mV.
 
-.. list-table:: Effective margins of the extracted cell after the trim, with the schematic's beside them, ``make ca-margins-schematic``
+.. list-table:: Effective margins of the extracted cell after the trim, with the schematic's beside them, ``tclsh char/ca_extracted.tcl margins`` (now ``make ca-margins-schematic``) on commit a3c9b67 with the changes of this layout
    :header-rows: 1
 
    * - Corner
@@ -680,7 +680,7 @@ Comb scale after extraction
 
 ``make ca-scale`` now scales only the comb couplings, on the schematic and on the extracted cell, and gives e8 and e7 against k (report "Effective margins of UNSTAK_NAND8_CA_X1 against the scale of its combs"). CI runs only the extracted cell, at k = 0.05, 0.38, 0.7 and 1.0, because the schematic's sweep is a study before layout that the extracted cell now answers. The enable time is measured once per corner at k = 1, because no comb loads the pulse generator, and outside the budget's two values of k the sigmas are those of the nearer one.
 
-.. list-table:: Effective margins at tt against the comb scale, ``make ca-scale``
+.. list-table:: Effective margins at tt against the comb scale, ``make ca-scale`` on commit a3c9b67 with the changes of this layout
    :header-rows: 1
 
    * - k

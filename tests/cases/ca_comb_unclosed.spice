@@ -1,4 +1,4 @@
-* UNSTAK_NAND8_CA_X1, extracted by Magic (test case: cut off before .ends)
+* UNSTAK_NAND8_CA_X1, in the form of Magic's extraction (test case: cut off before .ends)
 .subckt UNSTAK_NAND8_CA_X1 Y CLK A B VDD VSS
 X0 xcore_xbranch_a_DRAIN A xcore_xbranch_a_PLATE VSS sg13_lv_nmos w=0.5u l=0.13u
 X1 xcore_xbranch_b_DRAIN B xcore_xbranch_b_PLATE VSS sg13_lv_nmos w=0.5u l=0.13u
