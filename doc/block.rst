@@ -8,7 +8,7 @@ Design
 
 Each comparator has its own key and tag registers (sg13g2_dfrbpq_1), one sg13g2_xnor2_1 per bit, the wide gate and a capture flip-flop (sg13g2_dfrbp_1) whose Q_N drives the comparator's ``match`` output. The wide gate computes the NAND8 of the eight equal bits, so its output is low on a match. The topologies are a list in ``unstak_bank``, and a new topology takes one name there and one instance in ``unstak_wide_gate``.
 
-A clocked wide gate evaluates while ``clk`` is high. Its comparator clocks the key, tag and capture registers from ``clk`` through an sg13g2_inv_1, so that the inputs are launched on the falling edge and settle during the reset, and Y is captured on the next falling edge. The domino's OR8 takes the inequality sense, so each bit has an sg13g2_xor2_1 and Y is high on any differing bit, as the NAND8 is. The hold of the capture relies on the domino's reset delay from the falling edge, which OpenSTA checks.
+A clocked wide gate evaluates while ``clk`` is high. Its comparator clocks the key, tag and capture registers from ``clk`` through an sg13g2_inv_1, so that the inputs are launched on the falling edge and settle during the reset, and Y is captured on the next falling edge. The domino's OR8 takes the inequality sense, so each bit has an sg13g2_xor2_1 and Y is high on any differing bit, as the NAND8 is. The hold of the capture relies on the domino's reset delay from the falling edge, which OpenSTA checks. Gate-level simulation of the bank therefore needs the models' specify delays: in zero-delay simulation the dft comparator reads every differing key as a match, because Y falls in the same step as the capture clock rises.
 
 .. list-table:: Comparators
    :header-rows: 1

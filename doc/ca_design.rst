@@ -564,7 +564,7 @@ The replica's half combs set where CR sits between the levels of eight and seven
      - 0.482, 0.546
      - 0.67
 
-The first row ran on the layout before the last change to the latch's input taps. The search's ends swing from one side of the drawn point to the other, and a drawn cut does not reach them, because shortening a comb also moves its plate's couplings to VDD and to the trunk, which the search does not scale. We drew the middle, Chigh two rows long and 0.115 um short and Clow three rows long and 0.37 um short, which extract at 0.512 and 0.516 fF. There e8 and -e7 agree within 0.7 mV at every point with the wiring as extracted, so the decision is centred, and the search finds at most 0.04 sigma more. With the wiring halved, e8 exceeds -e7 by 0.6 to 3.1 mV.
+The first row ran on the layout before the last change to the latch's input taps. The search's ends swing from one side of the drawn point to the other, and a drawn cut does not reach them, because shortening a comb also moves its plate's couplings to VDD and to the trunk, which the search does not scale. We drew the middle, Chigh two rows long and 0.115 um short and Clow three rows long and 0.37 um short, which extract at 0.512 and 0.516 fF. There e8 and -e7 with A low agree within 0.7 mV at every point with the wiring as extracted, and the search finds at most 0.04 sigma more. The search takes e7 with A low alone, so this holds for A low only. With the wiring halved, e8 exceeds -e7 by 0.6 to 3.1 mV.
 
 .. list-table:: Effective margins of the extracted cell after the trim, with the schematic's beside them, ``tclsh char/ca_extracted.tcl margins`` (now ``make ca-margins-schematic``) on commit a3c9b67 with the changes of this layout
    :header-rows: 1
@@ -669,11 +669,11 @@ The first row ran on the layout before the last change to the latch's input taps
      - 15.68, -18.73
      - 0.0034, 0.0024
 
-Each row holds two of the sixteen margins, e8 with all inputs high and e7 with input A low, and each margin's predicted miss rate. The one-low rate counts any of the eight one-low vectors.
+Each row holds two of the sixteen margins, e8 with all inputs high and e7 with input A low, and each margin's predicted miss rate. A is the one input whose drain does not couple to CR: the drains of B, C and G couple 0.151 to 0.152 fF to CR, those of D, E and F 0.126 fF and H's 0.104 fF (report "CL against CR imbalance of UNSTAK_NAND8_CA_X1"). A low input's drain stays low while the others rise, so the other one-low vectors have smaller margins than A's. The one-low rate counts any of the eight one-low vectors and gives each of them A's margin.
 
-No point reaches 3 sigma, so no k range is stated for the extracted cell. The worst point is tt at k = 0.38 with the wiring as extracted, at 0.63 sigma and a predicted miss rate of 0.69 per cell. Even at k = 1 with the wiring halved the cell misses about one time in seven. Each point is a listed miss and a row of ``signoff/pending``.
+No point reaches 3 sigma, so no k range is stated for the extracted cell. With B or G low the nominal cell decides wrongly at k = 0.38 at both corners (Comb scale after extraction). With A low the worst point is tt at k = 0.38 with the wiring as extracted, at 0.63 sigma and a predicted miss rate of 0.69 per cell. Even at k = 1 with the wiring halved the predicted rate on A's margin is about one cell in seven. Each point is a listed miss and a row of ``signoff/pending``.
 
-The cause is the signal, not its centre. The span between e8 and e7 is 18.4 mV at tt and k = 1 against 39.6 mV on the schematic, and 9.2 mV at k = 0.38 against 37.8 mV. Equation 38's C_L on the schematic is 13.9 fF at tt (Minimum frequency, above), while CL carries 24.1 fF of extracted coupling besides its devices, of which 4.3 fF goes to CR. The combs give 7.2 fF of that, and the comb scale k shrinks only them. The mismatch budget's sigmas were taken on the schematic. On the extracted cell the spread of CL less CR shrinks with the signal, and only the latch's offset keeps its size, so the sigmas used here are somewhat pessimistic, which the Monte Carlo of the extracted cell will settle. A working cell needs more comb against its wiring: larger combs per branch, or shorter trunks from a folded row. That is a change to the cell's architecture, and it goes to the next review.
+With A low the cause is the signal, not its centre. The span between e8 and e7 with A low is 18.4 mV at tt and k = 1 against 39.6 mV on the schematic, and 9.2 mV at k = 0.38 against 37.8 mV. Equation 38's C_L on the schematic is 13.9 fF at tt (Minimum frequency, above), while CL carries 24.1 fF of extracted coupling besides its devices, of which 4.3 fF goes to CR. The combs give 7.2 fF of that, and the comb scale k shrinks only them. The mismatch budget's sigmas were taken on the schematic. On the extracted cell the spread of CL less CR shrinks with the signal, and only the latch's offset keeps its size, so the sigmas used here are somewhat pessimistic, which the Monte Carlo of the extracted cell will settle. A working cell needs more comb against its wiring: larger combs per branch, or shorter trunks from a folded row. That is a change to the cell's architecture, and it goes to the next review.
 
 Comb scale after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -719,7 +719,7 @@ Comb scale after extraction
      - 7.52, -0.76
      - 0.12
 
-The schematic meets 3 sigma at both corners only at k = 1 of these points and the extracted cell at none, so no k range is stated (own tests ca-scale-5.1 and 5.2, listed misses). Without mismatch the extracted cell still reads correctly down to k = 0.05, and its margins grow with k to the end of the sweep, because the comb then outweighs the wiring. On the schematic they peak near k = 0.7, as the budget found. At k = 1 and 0.38 the bench agrees with the margin table within 0.04 mV.
+The schematic meets 3 sigma at both corners only at k = 1 of these points and the extracted cell at none, so no k range is stated (own tests ca-scale-5.1 and 5.2, listed misses). The bench takes e7 with A low only, and no bench of the project runs the other one-low vectors on the extracted cell. Without mismatch the extracted cell reads every vector correctly at k = 1, and at k = 0.38 it reads B low and G low as all inputs high at both corners. With A low its margins grow with k to the end of the sweep, because the comb then outweighs the wiring. On the schematic they peak near k = 0.7, as the budget found. At k = 1 and 0.38 the bench agrees with the margin table within 0.04 mV.
 
 
 

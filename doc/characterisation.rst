@@ -108,7 +108,7 @@ Setup to the rising edge (``setup_rising``) and hold from the falling edge (``ho
 - A high Y is within 10% of the supply at the falling CLK edge (the capture point of the bank). For a rising setup it must also cross the middle no more than 10% after its delay with the input settled.
 - A low Y stays within 10% of ground from the rising CLK edge to 1 ns after the falling one, so a glitch is a violation too.
 
-Setup and hold are bisected with CLK and the input both at the kit's fastest slew (0.0186 ns) and both at the judged slew (0.0966 ns), and the larger value is written. The slew matters. With slow edges the footer turns on late and a falling input starts to fall early, so at 0.0966 ns an input may fall 128 ps after CLK at tt, against 64 ps at 0.0186 ns. Slower slews than 0.0966 ns are not covered, and there the rising setup grows (-14.6 ps at the fastest slew, -2.9 ps at the judged one, for A at tt). Setup cases evaluate for the settling time of the judged load (2.94 ns). Hold cases evaluate for ``min_pulse_width_high``, the shortest legal evaluation, because a falling input may let go once ``dyn`` has discharged and that point is fixed to the rising edge. Measured from the falling edge, the hold therefore holds for any longer evaluation. ``min_pulse_width_high`` is the shortest evaluation that brings Y high with the slowest input alone high. ``min_pulse_width_low`` is the shortest reset after an evaluation with that input high (the input falls with CLK) that keeps Y low through the next evaluation with every input low. Both pulse widths are taken at the judged slew only.
+Setup and hold are bisected with CLK and the input both at the kit's fastest slew (0.0186 ns) and both at the judged slew (0.0966 ns), and the larger value is written. The slew matters. With slow edges the footer turns on late and a falling input starts to fall early, so at 0.0966 ns an input may fall 128 ps after CLK at tt, against 64 ps at 0.0186 ns. The rising setup grows with the slew too (-14.6 ps at the fastest slew, -2.9 ps at the judged one, for A at tt). The setup, hold and pulse widths hold only up to 0.0966 ns on CLK and the inputs. At slower slews the cell needs a longer hold and setup than these values and fails them, and at slow_1p08V_125C longer pulse widths too. STA does not check it, because every pin's ``max_transition`` of 2.5074 ns lets such slews through, and ``signoff/pending`` holds a row for it. Setup cases evaluate for the settling time of the judged load (2.94 ns). Hold cases evaluate for ``min_pulse_width_high``, the shortest legal evaluation, because a falling input may let go once ``dyn`` has discharged and that point is fixed to the rising edge. Measured from the falling edge, the hold therefore holds for any longer evaluation. ``min_pulse_width_high`` is the shortest evaluation that brings Y high with the slowest input alone high. ``min_pulse_width_low`` is the shortest reset after an evaluation with that input high (the input falls with CLK) that keeps Y low through the next evaluation with every input low. Both pulse widths are taken at the judged slew only.
 
 .. list-table:: UNSTAK_OR8_DFT_X1, largest value over the pins (``make lib`` in the CI run of commit 4ac3886, in ps)
    :header-rows: 1
