@@ -669,7 +669,7 @@ The first row ran on the layout before the last change to the latch's input taps
      - 15.68, -18.73
      - 0.0034, 0.0024
 
-Each row holds two of the sixteen margins, e8 with all inputs high and e7 with input A low, and each margin's predicted miss rate. A is the one input whose drain does not couple to CR: the drains of B, C and G couple 0.151 to 0.152 fF to CR, those of D, E and F 0.126 fF and H's 0.104 fF (report "CL against CR imbalance of UNSTAK_NAND8_CA_X1"). A low input's drain stays low while the others rise, so the other one-low vectors have smaller margins than A's. The one-low rate counts any of the eight one-low vectors and gives each of them A's margin.
+Each row holds two of the sixteen margins, e8 with all inputs high and e7 with input A low, and each margin's predicted miss rate. A is the one input whose drain does not couple to CR: the drains of B, C and G couple 0.151 to 0.152 fF to CR, those of D, E and F 0.126 fF and H's 0.104 fF (``make ca-imbalance`` on commit 59ab9e4 with the changes of this layout, report "CL against CR imbalance of UNSTAK_NAND8_CA_X1"). A low input's drain stays low while the others rise, so the other one-low vectors have smaller margins than A's. The one-low rate counts any of the eight one-low vectors and gives each of them A's margin.
 
 No point reaches 3 sigma, so no k range is stated for the extracted cell. With B or G low the nominal cell decides wrongly at k = 0.38 at both corners (Comb scale after extraction). With A low the worst point is tt at k = 0.38 with the wiring as extracted, at 0.63 sigma and a predicted miss rate of 0.69 per cell. Even at k = 1 with the wiring halved the predicted rate on A's margin is about one cell in seven. Each point is a listed miss and a row of ``signoff/pending``.
 

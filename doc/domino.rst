@@ -144,7 +144,7 @@ The Liberty times the cell as the domino it is (Characterisation, section Clocke
 
 Inputs must not change while CLK is high. The setup and hold allow a short overlap at each edge, but no static check sees an input that a rising-edge register launches into the evaluation (review case S2). In a block the inputs must be launched on the falling edge, and the bank's timing script fails any path that is not. Gate-level simulation of a design that captures Y on CLK's falling edge needs the models' specify delays: in zero-delay simulation the bank's dft comparator reads every differing key as a match.
 
-The setup, hold and pulse widths hold only up to 0.0966 ns on CLK and the inputs. At slower slews the cell needs a longer hold and setup than these values and fails them, and at slow_1p08V_125C longer pulse widths too. STA does not check it: every pin's ``max_transition`` is 2.5074 ns, so STA accepts such slews and checks them against these values.
+The setup, hold and pulse widths hold only up to 0.0966 ns on CLK and the inputs. At slower slews the cell fails them, and STA, which accepts slews up to ``max_transition``, does not check it (Characterisation, Clocked cells).
 
 ``max_capacitance`` follows the stack's rule against two sg13g2_nor4_1 into sg13g2_nand2_1: the cell's worst delay stays within 2 times the kit path's up to 300 fF at both corners, so ``max_capacitance`` is the kit's largest load, 0.3 pF. The search tries 300 fF first and stops there. The ratio is highest at light loads, where the evaluate edge is only slightly faster than the kit path's rising edge (Delays, above).
 
